@@ -1,0 +1,76 @@
+# =============================================================================
+# Makefile
+# Builds netlists and logic, runs benches and tests
+# =============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+SIGNOFF  ?= signoff
+
+# The machine default names another kit, so the IHP kit is set here.
+export PDK := ihp-sg13g2
+export PDK_ROOT
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/aldtick.toml
+
+CELLS    := aldtick_bias aldtick_trim_dac aldtick_mirror aldtick_ring \
+            aldtick_squarer aldtick_level_shifter
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM    := build/rtl/aldtick_cal.vvp
+
+.PHONY: all schematics netlists rtl calibrate startup topology test pytest signoff clean
+
+all: netlists rtl
+
+# -----------------------------------------------------------------------------
+# Leaf cells
+# -----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+# The core sheets are regular arrays typed out by a script
+schematics:
+	$(PYTHON) xschem/write_core.py
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $<
+	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Calibration logic for d_cosim
+# -----------------------------------------------------------------------------
+rtl: $(COSIM)
+
+$(COSIM): rtl/aldtick_cal.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+# -----------------------------------------------------------------------------
+# Benches
+# -----------------------------------------------------------------------------
+calibrate: all
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
+
+startup: all
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt
+
+# Design runs for the stage topology, outside CI
+topology:
+	bash bench/design/run_topology.sh build/design
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,81 @@
+# =============================================================================
+# waveform.py
+# Edges, frequency and stage delays from ngspice data
+# =============================================================================
+
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time, then one (time, value) pair per vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such waveform file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise WaveformError(f"{path}: unreadable waveform ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise WaveformError(f"{path}: expected {2 * len(names)} columns of data, found {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise WaveformError(f"{path}: time is not increasing or a value is not a number")
+    return {"time": table[:, 0], **{name: table[:, 2 * index + 1] for index, name in enumerate(names)}}
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in one direction."""
+    above = value > level
+    if rising:
+        steps = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        steps = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[steps]) / (value[steps + 1] - value[steps])
+    return time[steps] + fraction * (time[steps + 1] - time[steps])
+
+
+def frequency(time, value, level, after=0.0, cycles=None):
+    """Mean frequency over whole cycles between rising crossings after a time."""
+    edges = crossings(time, value, level)
+    edges = edges[edges > after]
+    if cycles is not None:
+        edges = edges[:cycles + 1]
+    if len(edges) < 3:
+        raise WaveformError(f"only {len(edges)} rising edges through {level:g} after {after:g} s")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def transition_times(time, value, low, high, after=0.0):
+    """Mean rise (low to high) and fall (high to low) times of a node.
+
+    In a directly cascaded starved ring the next stage switches far from the
+    mid level, so delays taken at the mid level can come out negative. The
+    transition times of one node are used instead: the fall is the starved
+    discharge and the rise is the PMOS charge."""
+    times = {}
+    for name, rising in (("rise", True), ("fall", False)):
+        starts = crossings(time, value, low if rising else high, rising)
+        ends = crossings(time, value, high if rising else low, rising)
+        starts, ends = starts[starts > after], ends[ends > after]
+        spans = []
+        for start in starts:
+            index = np.searchsorted(ends, start)
+            if index < len(ends):
+                spans.append(ends[index] - start)
+        if len(spans) < 2:
+            raise WaveformError(f"too few {name} transitions between {low:g} and {high:g} after {after:g} s")
+        times[name] = float(np.median(spans))
+    return times["rise"], times["fall"]
+
+
+def largest_deviation(values, reference):
+    """The largest relative move from the reference, in percent, and the key where it happens."""
+    if not values or reference <= 0:
+        raise WaveformError("no values, or a reference that is not positive")
+    key = max(values, key=lambda name: abs(values[name] / reference - 1))
+    return abs(values[key] / reference - 1) * 100, key

@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+# =============================================================================
+# drift.py
+# Trim at 27 C and 3.0 V, then move the temperature
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from aldtick.ringbench import Point, simulate
+from aldtick.search import successive_approximation
+from aldtick.waveform import WaveformError, largest_deviation
+
+TRIM_VDD = 3.0
+TRIM_TEMP = 27
+TEMPERATURES = (-40, 85)
+
+
+def main():
+    points = {}
+
+    def trim(code):
+        points[code] = simulate(Point(code, TRIM_VDD, TRIM_TEMP), f"trim{code}")
+        return points[code].frequency_mhz
+
+    code, trials = successive_approximation(trim)
+    for trial, mhz in trials:
+        print(f"trial code {trial:2d}: {mhz:.4f} MHz")
+
+    results = {TRIM_TEMP: points[code] if code in points else simulate(Point(code, TRIM_VDD, TRIM_TEMP), "temp27")}
+    for temp in TEMPERATURES:
+        results[temp] = simulate(Point(code, TRIM_VDD, temp), f"temp{temp}")
+
+    reference = results[TRIM_TEMP].frequency_mhz
+    deviation, worst = largest_deviation({temp: point.frequency_mhz for temp, point in results.items()}, reference)
+    print(f"code = {code}")
+    print(f"deviation_pct = {deviation:.6g}")
+    print(f"worst_temp = {worst:g}")
+    for temp, point in sorted(results.items()):
+        tag = f"m{-temp}" if temp < 0 else f"{temp}"
+        print(f"freq_mhz_{tag} = {point.frequency_mhz:.6g}")
+        print(f"rise_ns_{tag} = {point.rise_ns:.6g}")
+        print(f"fall_ns_{tag} = {point.fall_ns:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveformError, ValueError, KeyError) as error:
+        sys.exit(f"drift bench failed: {error}")

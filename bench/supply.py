@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+# =============================================================================
+# supply.py
+# Trim at 3.0 V, then sweep the supply at that code
+# =============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from aldtick.ringbench import Point, simulate
+from aldtick.search import successive_approximation
+from aldtick.waveform import WaveformError, largest_deviation
+
+TRIM_VDD = 3.0
+SWEEP = (2.4, 2.7, 3.0, 3.3, 3.6)
+
+
+def main():
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    points = {}
+
+    def trim(code):
+        points[code] = simulate(Point(code, TRIM_VDD, temp), f"trim{code}")
+        return points[code].frequency_mhz
+
+    code, trials = successive_approximation(trim)
+    for trial, mhz in trials:
+        print(f"trial code {trial:2d}: {mhz:.4f} MHz")
+
+    sweep = {}
+    for vdd in SWEEP:
+        point = points[code] if vdd == TRIM_VDD and code in points else simulate(Point(code, vdd, temp), f"vdd{vdd:g}")
+        sweep[vdd] = point
+        print(f"vdd {vdd:.1f} V: {point.frequency_mhz:.4f} MHz, rise {point.rise_ns:.3f} ns, fall {point.fall_ns:.3f} ns")
+
+    reference = sweep[TRIM_VDD]
+    deviation, worst = largest_deviation({vdd: point.frequency_mhz for vdd, point in sweep.items()}, reference.frequency_mhz)
+    print(f"code = {code}")
+    print(f"freq_mhz = {reference.frequency_mhz:.6g}")
+    print(f"deviation_pct = {deviation:.6g}")
+    print(f"worst_vdd = {worst:g}")
+    print(f"rise_ns = {reference.rise_ns:.6g}")
+    print(f"fall_ns = {reference.fall_ns:.6g}")
+    print(f"fall_share = {reference.fall_share:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (WaveformError, ValueError, KeyError) as error:
+        sys.exit(f"supply bench failed: {error}")

@@ -1,0 +1,109 @@
+# =============================================================================
+# test_waveform.py
+# Edge, frequency and delay measurements on known signals
+# =============================================================================
+
+import numpy as np
+import pytest
+
+from aldtick.waveform import (WaveformError, crossings, frequency, largest_deviation, read_wrdata,
+                              transition_times)
+
+
+def square(frequency_hz, duty=0.5, length=2e-6, step=0.1e-9, delay=0.0, high=3.0, edge=1e-9):
+    """A trapezoid clock with finite edges."""
+    time = np.arange(0, length, step)
+    phase = ((time - delay) * frequency_hz) % 1.0
+    period = 1 / frequency_hz
+    ramp = edge / period
+    value = np.clip(np.minimum(phase / ramp, (duty - phase) / ramp + 1), 0, 1)
+    value[phase > duty + ramp] = 0
+    return time, high * value
+
+
+# -----------------------------------------------------------------------------
+# Known answers
+# -----------------------------------------------------------------------------
+def test_frequency_of_a_16_mhz_clock():
+    time, value = square(16e6)
+    assert frequency(time, value, 1.5) == pytest.approx(16e6, rel=1e-3)
+
+
+def test_frequency_ignores_duty_cycle_and_level():
+    time, value = square(15.3e6, duty=0.2)
+    assert frequency(time, value, 0.5, after=0.3e-6) == pytest.approx(15.3e6, rel=1e-3)
+
+
+def test_frequency_counts_only_the_requested_cycles():
+    time, value = square(10e6)
+    assert frequency(time, value, 1.5, cycles=4) == pytest.approx(10e6, rel=1e-3)
+
+
+def test_rising_and_falling_crossings_differ():
+    time, value = square(10e6, duty=0.25, edge=2e-9)
+    rising = crossings(time, value, 1.5, rising=True)
+    falling = crossings(time, value, 1.5, rising=False)
+    assert rising[0] == pytest.approx(1e-9, abs=0.05e-9)
+    assert falling[0] == pytest.approx(25e-9 + 1e-9, abs=0.05e-9)
+
+
+def test_transition_times_are_not_swapped():
+    # slow 8 ns fall and quick 2 ns rise between 0 and 3 V
+    period, step = 50e-9, 0.01e-9
+    time = np.arange(0, 1e-6, step)
+    phase = time % period
+    value = np.interp(phase, [0, 2e-9, 25e-9, 33e-9, period], [0, 3, 3, 0, 0])
+    rise, fall = transition_times(time, value, 0.3, 2.7)
+    assert rise == pytest.approx(0.8 * 2e-9, rel=0.01)
+    assert fall == pytest.approx(0.8 * 8e-9, rel=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Worst pick, both orders
+# -----------------------------------------------------------------------------
+def test_largest_deviation_picks_the_worst_either_way():
+    assert largest_deviation({"low": 15.0, "high": 16.4}, 16.0) == pytest.approx((6.25, "low"))
+    assert largest_deviation({"low": 15.6, "high": 17.2}, 16.0) == pytest.approx((7.5, "high"))
+
+
+# -----------------------------------------------------------------------------
+# Missing and garbled input
+# -----------------------------------------------------------------------------
+def test_a_node_that_never_reaches_the_top_has_no_transition_times():
+    time = np.linspace(0, 1e-6, 10000)
+    value = 1.5 + np.sin(2 * np.pi * 16e6 * time)
+    with pytest.raises(WaveformError):
+        transition_times(time, value, 0.3, 2.7)
+
+
+def test_flat_signal_has_no_frequency():
+    time = np.linspace(0, 1e-6, 1000)
+    with pytest.raises(WaveformError):
+        frequency(time, np.full_like(time, 3.0), 1.5)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        read_wrdata(tmp_path / "absent.data", ["n5"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.data"
+    path.write_text("0 0 1.5\n1e-9 1e-9 oops\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["n5"])
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "short.data"
+    path.write_text("0 0 1.5\n1e-9 1e-9 1.6\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["n5", "n1"])
+
+
+def test_wrdata_columns_are_read_in_order(tmp_path):
+    path = tmp_path / "two.data"
+    path.write_text("0 0.1 0 2.0\n1e-9 0.2 1e-9 2.5\n2e-9 0.3 2e-9 2.9\n")
+    data = read_wrdata(path, ["a", "b"])
+    assert list(data["a"]) == [0.1, 0.2, 0.3]
+    assert list(data["b"]) == [2.0, 2.5, 2.9]
