@@ -4,10 +4,13 @@
 # =============================================================================
 
 import os
+import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .search import successive_approximation
 from .waveform import WaveformError, frequency, read_wrdata, transition_times
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -93,8 +96,32 @@ def simulate(point, name):
 
     waves = read_wrdata(data, PROBES)
     point.frequency_mhz = frequency(waves["time"], waves["n1"], point.vdd / 2, after=SETTLE) / 1e6
-    rise, fall = transition_times(waves["time"], waves["n1"], 0.1 * point.vdd, 0.9 * point.vdd, after=SETTLE)
+    rise, fall = transition_times(waves["time"], waves["n1"], 0.2 * point.vdd, 0.8 * point.vdd, after=SETTLE)
     point.rise_ns, point.fall_ns = rise * 1e9, fall * 1e9
     frequency(waves["time"], waves["clk"], conditions["vdd_logic"] / 2, after=SETTLE)
     data.unlink()
     return point
+
+
+def trim(vdd, temp):
+    """Search the code at one supply and temperature, as the logic would. Returns the code and every point run."""
+    points = {}
+
+    def measure(code):
+        points[code] = simulate(Point(code, vdd, temp), f"trim{code}")
+        return points[code].frequency_mhz
+
+    code, trials = successive_approximation(measure)
+    for trial, mhz in trials:
+        print(f"trial code {trial:2d}: {mhz:.4f} MHz")
+    return code, points
+
+
+def run(main, name):
+    """Run a bench; a failed simulation or measurement ends it with a non-zero exit."""
+    try:
+        main()
+    except (WaveformError, ValueError, KeyError) as error:
+        sys.exit(f"{name} bench failed: {error}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the ngspice runs: {used.ru_utime + used.ru_stime:.0f} s")

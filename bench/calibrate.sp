@@ -91,11 +91,13 @@ meas tran bit1 find v(code1) at=$&t_last
 meas tran bit0 find v(code0) at=$&t_last
 meas tran railed_level find v(railed) at=$&t_last
 meas tran err_level find v(err) at=$&t_last
-let final_code = 16*(bit4 > 0.5) + 8*(bit3 > 0.5) + 4*(bit2 > 0.5) + 2*(bit1 > 0.5) + (bit0 > 0.5)
-let railed_flag = railed_level > 0.5
-let err_flag = err_level > 0.5
+let final_code = 16*(bit4 gt 0.5) + 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
+let railed_flag = railed_level gt 0.5
+let err_flag = err_level gt 0.5
 
 print freq_mhz freq_error_pct lock_us idd_ua final_code railed_flag err_flag
+rusage cputime
+rusage totaltime
 .endc
 
 .end

@@ -9,9 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aldtick.ringbench import Point, simulate
-from aldtick.search import successive_approximation
-from aldtick.waveform import WaveformError, largest_deviation
+from aldtick.ringbench import Point, run, simulate, trim
+from aldtick.waveform import largest_deviation
 
 TRIM_VDD = 3.0
 TRIM_TEMP = 27
@@ -19,16 +18,7 @@ TEMPERATURES = (-40, 85)
 
 
 def main():
-    points = {}
-
-    def trim(code):
-        points[code] = simulate(Point(code, TRIM_VDD, TRIM_TEMP), f"trim{code}")
-        return points[code].frequency_mhz
-
-    code, trials = successive_approximation(trim)
-    for trial, mhz in trials:
-        print(f"trial code {trial:2d}: {mhz:.4f} MHz")
-
+    code, points = trim(TRIM_VDD, TRIM_TEMP)
     results = {TRIM_TEMP: points[code] if code in points else simulate(Point(code, TRIM_VDD, TRIM_TEMP), "temp27")}
     for temp in TEMPERATURES:
         results[temp] = simulate(Point(code, TRIM_VDD, temp), f"temp{temp}")
@@ -46,7 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (WaveformError, ValueError, KeyError) as error:
-        sys.exit(f"drift bench failed: {error}")
+    run(main, "drift")

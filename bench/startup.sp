@@ -21,15 +21,15 @@ xdut vdd vdd_logic 0 en code4 code3 code2 code1 code0 clk_out aldtick
 xclock clk clk_out vdd_logic 0 sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
-* Enable and the reset code 14 through standard-cell drivers
+* Enable and the reset code 18 through standard-cell drivers
 * -----------------------------------------------------------------------------
 vhigh    high_source 0 {vdd_logic}
 rhigh    high_source high_in 50
 xenable  en high_in vdd_logic 0 sg13g2_buf_1
 xlow     low vdd_logic 0 sg13g2_tielo
-xcode4   code4 low     vdd_logic 0 sg13g2_buf_1
-xcode3   code3 high_in vdd_logic 0 sg13g2_buf_1
-xcode2   code2 high_in vdd_logic 0 sg13g2_buf_1
+xcode4   code4 high_in vdd_logic 0 sg13g2_buf_1
+xcode3   code3 low     vdd_logic 0 sg13g2_buf_1
+xcode2   code2 low     vdd_logic 0 sg13g2_buf_1
 xcode1   code1 high_in vdd_logic 0 sg13g2_buf_1
 xcode0   code0 low     vdd_logic 0 sg13g2_buf_1
 

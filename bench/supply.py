@@ -10,9 +10,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aldtick.ringbench import Point, simulate
-from aldtick.search import successive_approximation
-from aldtick.waveform import WaveformError, largest_deviation
+from aldtick.ringbench import Point, run, simulate, trim
+from aldtick.waveform import largest_deviation
 
 TRIM_VDD = 3.0
 SWEEP = (2.4, 2.7, 3.0, 3.3, 3.6)
@@ -20,15 +19,7 @@ SWEEP = (2.4, 2.7, 3.0, 3.3, 3.6)
 
 def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
-    points = {}
-
-    def trim(code):
-        points[code] = simulate(Point(code, TRIM_VDD, temp), f"trim{code}")
-        return points[code].frequency_mhz
-
-    code, trials = successive_approximation(trim)
-    for trial, mhz in trials:
-        print(f"trial code {trial:2d}: {mhz:.4f} MHz")
+    code, points = trim(TRIM_VDD, temp)
 
     sweep = {}
     for vdd in SWEEP:
@@ -48,7 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (WaveformError, ValueError, KeyError) as error:
-        sys.exit(f"supply bench failed: {error}")
+    run(main, "supply")

@@ -6,7 +6,7 @@
 `timescale 1ns / 1ps
 
 module aldtick_cal #(
-    parameter logic [4:0] RESET_CODE = 5'd14
+    parameter logic [4:0] RESET_CODE = 5'd18
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,

@@ -20,8 +20,8 @@ T {one unit, weak inversion at 1u
 L=4u holds DIBL to ~2%/V} -70 -305 0 0 0.2 0.2 {}
 T {8 units of MN1 give K = 8} 230 -305 0 0 0.2 0.2 {}
 T {---- source resistor ---------------------------------------------} 2700 -550 0 0 0.35 0.35 {}
-T {rppd 101u, sets Iu = 50n with Rsil} 2830 -420 0 0 0.2 0.2 {}
-T {rsil 1700u, TC about +1500 ppm/K} 2830 -270 0 0 0.2 0.2 {}
+T {rppd 36u, trims Iu to 50n with Rsil} 2830 -420 0 0 0.2 0.2 {}
+T {rsil 4200u, TC of Iu about 0 ppm/K} 2830 -270 0 0 0.2 0.2 {}
 T {Change the two lengths together to move the TC of Iu (tt, 27 to 85 C):
   +0 ppm/K      Rppd l=36u    Rsil l=4200u
   +1500 ppm/K   Rppd l=101u   Rsil l=1700u
@@ -178,10 +178,10 @@ C {lab_pin.sym} 2420 -380 0 0 {name=l77 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2380 -350 0 0 {name=l78 sig_type=std_logic lab=ngate}
 C {lab_pin.sym} 2420 -320 0 0 {name=l79 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 2420 -350 0 0 {name=l80 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2800 -400 0 0 {name=Rppd w=0.5u l=101u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 -400 0 0 {name=Rppd w=0.5u l=36u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -430 0 0 {name=l81 sig_type=std_logic lab=vres}
 C {lab_pin.sym} 2800 -370 0 0 {name=l82 sig_type=std_logic lab=rmid}
-C {sg13g2_pr/rsil.sym} 2800 -250 0 0 {name=Rsil w=0.5u l=1700u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2800 -250 0 0 {name=Rsil w=0.5u l=4200u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -280 0 0 {name=l83 sig_type=std_logic lab=rmid}
 C {lab_pin.sym} 2800 -220 0 0 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MD1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

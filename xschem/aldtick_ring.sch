@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l12 lab=vbn}
 T {L = 2u keeps the stage current flat in vdd} 60 -45 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=C1 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=C1 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 1 {name=l13 lab=n1}
 C {lab_pin.sym} 200 -70 0 1 {name=l14 lab=vss}
 T {sets the fall time with the stage current} 260 -145 0 0 0.18 0.18 {}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l25 lab=m2}
 C {lab_pin.sym} 420 30 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l28 lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C2 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -100 0 0 {name=C2 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 1 {name=l29 lab=n2}
 C {lab_pin.sym} 600 -70 0 1 {name=l30 lab=vss}
 T {} 660 -145 0 0 0.18 0.18 {}
@@ -81,7 +81,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l41 lab=m3}
 C {lab_pin.sym} 820 30 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l44 lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C3 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C3 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 1 {name=l45 lab=n3}
 C {lab_pin.sym} 1000 -70 0 1 {name=l46 lab=vss}
 T {} 1060 -145 0 0 0.18 0.18 {}
@@ -104,7 +104,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l57 lab=m4}
 C {lab_pin.sym} 1220 30 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l60 lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=C4 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -100 0 0 {name=C4 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -130 0 1 {name=l61 lab=n4}
 C {lab_pin.sym} 1400 -70 0 1 {name=l62 lab=vss}
 T {} 1460 -145 0 0 0.18 0.18 {}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l73 lab=m5}
 C {lab_pin.sym} 1620 30 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l76 lab=vbn}
-C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=C5 model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 -100 0 0 {name=C5 model=cap_cmim w=5.2u l=5.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -130 0 1 {name=l77 lab=n5}
 C {lab_pin.sym} 1800 -70 0 1 {name=l78 lab=vss}
 T {} 1860 -145 0 0 0.18 0.18 {}

@@ -41,7 +41,6 @@ C {lab_pin.sym} 320 70 0 1 {name=l13 lab=s0_0}
 C {lab_pin.sym} 320 130 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 280 100 0 0 {name=l16 lab=code0}
-T {1.2 V gate: wide enough for 20 mV at 50 nA} 360 55 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1_0 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=itrim}
 C {lab_pin.sym} 620 30 0 1 {name=l18 lab=s1_0}
@@ -53,7 +52,6 @@ C {lab_pin.sym} 620 70 0 1 {name=l21 lab=s1_0}
 C {lab_pin.sym} 620 130 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 620 100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 580 100 0 0 {name=l24 lab=code1}
-T {1.2 V gate: wide enough for 20 mV at 50 nA} 660 55 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M1_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l25 lab=itrim}
 C {lab_pin.sym} 920 30 0 1 {name=l26 lab=s1_1}
@@ -75,7 +73,6 @@ C {lab_pin.sym} 1220 70 0 1 {name=l37 lab=s2_0}
 C {lab_pin.sym} 1220 130 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 1220 100 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1180 100 0 0 {name=l40 lab=code2}
-T {1.2 V gate: wide enough for 20 mV at 50 nA} 1260 55 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M2_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l41 lab=itrim}
 C {lab_pin.sym} 1520 30 0 1 {name=l42 lab=s2_1}
@@ -117,7 +114,6 @@ C {lab_pin.sym} 2420 70 0 1 {name=l69 lab=s3_0}
 C {lab_pin.sym} 2420 130 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 2420 100 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2380 100 0 0 {name=l72 lab=code3}
-T {1.2 V gate: wide enough for 20 mV at 50 nA} 2460 55 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 0 0 0 {name=M3_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l73 lab=itrim}
 C {lab_pin.sym} 2720 30 0 1 {name=l74 lab=s3_1}
@@ -199,7 +195,6 @@ C {lab_pin.sym} 4820 70 0 1 {name=l133 lab=s4_0}
 C {lab_pin.sym} 4820 130 0 1 {name=l134 lab=vss}
 C {lab_pin.sym} 4820 100 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 4780 100 0 0 {name=l136 lab=code4}
-T {1.2 V gate: wide enough for 20 mV at 50 nA} 4860 55 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5100 0 0 0 {name=M4_1 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 5120 -30 0 1 {name=l137 lab=itrim}
 C {lab_pin.sym} 5120 30 0 1 {name=l138 lab=s4_1}
@@ -350,6 +345,7 @@ C {lab_pin.sym} 9320 70 0 1 {name=l253 lab=s4_15}
 C {lab_pin.sym} 9320 130 0 1 {name=l254 lab=vss}
 C {lab_pin.sym} 9320 100 0 1 {name=l255 lab=vss}
 C {lab_pin.sym} 9280 100 0 0 {name=l256 lab=code4}
+T {unit switches: 1.2 V gate, about 20 mV at 50 nA} 300 160 0 0 0.18 0.18 {}
 C {capa.sym} -300 300 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} -300 270 0 1 {name=l257 lab=itrim}
 C {lab_pin.sym} -300 330 0 1 {name=l258 lab=vss}

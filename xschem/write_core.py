@@ -29,7 +29,7 @@ VBN_DIODE        = ("2u", "2u")
 RING_PMOS        = ("1u", "0.4u")
 RING_SWITCH      = ("1u", "0.45u")
 RING_SOURCE      = ("12u", "2u", 6)   # w, l, fingers: six times the vbn diode
-RING_LOAD        = ("5u", "5u")       # cap_cmim, 37.5 fF
+RING_LOAD        = ("5.2u", "5.2u")   # cap_cmim, 40.6 fF
 
 
 class Sheet:
@@ -85,6 +85,19 @@ def code_pins():
     return [("ipin", f"code{bit}") for bit in reversed(range(len(WEIGHTS)))]
 
 
+def unit_legs(sheet, drain, gate, unit, switch_gate, note):
+    """Binary-weighted legs of repeated unit pairs, each unit over its own switch."""
+    column = 1
+    for bit, weight in enumerate(WEIGHTS):
+        for index in range(weight):
+            x = 300 * column
+            node = f"s{bit}_{index}"
+            sheet.mos("nmos", f"M{bit}_{index}", x, 0, drain, gate or drain, node, "vss", unit,
+                      note=note.format(bit=bit, weight=weight) if index == 0 else None)
+            sheet.mos("nmos", f"S{bit}_{index}", x, 100, node, switch_gate.format(bit=bit), "vss", "vss", SWITCH)
+            column += 1
+
+
 # -----------------------------------------------------------------------------
 # Trim DAC: numerator legs, A + code units of the bias unit
 # -----------------------------------------------------------------------------
@@ -99,16 +112,8 @@ def trim_dac():
     sheet.mos("nmos", "SBASE", 0, 100, "sbase", "en", "vss", "vss", (f"{fingers}u", SWITCH[1]), fingers,
               "switch fingers match the unit switches")
 
-    column = 1
-    for bit, weight in enumerate(WEIGHTS):
-        for index in range(weight):
-            x = 300 * column
-            node = f"s{bit}_{index}"
-            note = f"bit {bit}: {weight} repeated units" if index == 0 else None
-            sheet.mos("nmos", f"M{bit}_{index}", x, 0, "itrim", "nbias", node, "vss", DAC_UNIT, note=note)
-            sheet.mos("nmos", f"S{bit}_{index}", x, 100, node, f"code{bit}", "vss", "vss", SWITCH,
-                      note="1.2 V gate: wide enough for 20 mV at 50 nA" if index == 0 else None)
-            column += 1
+    unit_legs(sheet, "itrim", "nbias", DAC_UNIT, "code{bit}", "bit {bit}: {weight} repeated units")
+    sheet.text("unit switches: 1.2 V gate, about 20 mV at 50 nA", 300, 160)
 
     sheet.wire("CW1", -300, 300, "itrim", "20f")
     sheet.wire("CW2", -150, 300, "nbias", "30f")
@@ -133,15 +138,7 @@ def mirror():
     sheet.mos("nmos", "MBASE", 0, 0, "vx", "vx", "sbase", "vss", (f"{fingers}u", BANK_UNIT[1]), fingers,
               f"{fingers} fixed unit fingers")
     sheet.mos("nmos", "SBASE", 0, 100, "sbase", "en", "vss", "vss", (f"{fingers}u", SWITCH[1]), fingers)
-    column = 1
-    for bit, weight in enumerate(WEIGHTS):
-        for index in range(weight):
-            x = 300 * column
-            node = f"s{bit}_{index}"
-            note = f"bit {bit}: {weight} units, on while the code bit is low" if index == 0 else None
-            sheet.mos("nmos", f"M{bit}_{index}", x, 0, "vx", "vx", node, "vss", BANK_UNIT, note=note)
-            sheet.mos("nmos", f"S{bit}_{index}", x, 100, node, f"code{bit}_n", "vss", "vss", SWITCH)
-            column += 1
+    unit_legs(sheet, "vx", None, BANK_UNIT, "code{bit}_n", "bit {bit}: {weight} units, on while the code bit is low")
 
     sheet.text(f"{RULE}\nCode inverters on vdd_logic\n{RULE}", 0, 250, 0.25)
     for bit in range(len(WEIGHTS)):
