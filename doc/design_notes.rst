@@ -121,7 +121,25 @@ MIM capacitor (plus or minus 10 %) and the PMOS threshold, which sets the
 corners needs a smaller spread, not a larger span, since the step limit fixes
 the span at about 1.02 to the power 31.
 
-5. Simulation time
+5. Corner and mismatch results at the first full run
+=====================================================
+
+The full ``signoff run`` on commit 3963d62 met every calibrate row. The
+calibrated codes were 18 at tt, 30 at ss_cold and 1 at ff_hot, so the range
+fits the locked corners with one code to spare at each end. The eight
+mismatch samples at tt locked at codes 13 to 22, a spread of about 9 % in
+frequency from mismatch alone, which would rail the slow corner if it came on
+top of it. Sample 5 locked 1.97 % low at code 15, so its step from 15 to 16
+was at least that large. Both point at the trim DAC and bias units, whose
+current density is low, and belong to the corner and mismatch work together
+with the trim_step row.
+
+The supply deviation missed its 5 % limit at ff: 7.77 % at -40 C with the
+search railed at code 0, and 5.08 % at 85 C. At ff the frequency rises with
+the supply (15.27 MHz at 2.4 V to 17.27 MHz at 3.6 V at -40 C), so the stage
+current carries more supply coefficient than the faster ring needs there.
+
+6. Simulation time
 ==================
 
 The first calibrate deck stepped at 0.2 ns with reltol 1e-4 and ran to a fixed

@@ -47,7 +47,40 @@ its figure at each corner and the run that made it. All figures come from the
 schematic netlists with the kit's junction estimates and the wire estimates in
 the schematics. No layout exists yet.
 
-RESULTS_TABLE
+The figures below are from `signoff run signoff/aldtick.toml` on commit
+3963d62, on this 8-core machine. They are the run's `spec/values.csv`,
+rounded. The logic acts through d_cosim in every calibrate run.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| freq_typical | at most 3 % | 0.72 % (code 18) | | | met |
+| freq_corners | at most 4 % | 0.72 % (code 18) | 0.61 % (code 30) | 0.41 % (code 1) | met |
+| freq_mismatch | at most 4 %, 8 samples at tt | worst 1.97 % (sample 5), codes 13 to 22 | | | met |
+| lock_time | at most 30 us | 23.58 us | 24.52 us | 23.08 us | met |
+| supply_current | at most 100 uA | 37.6 uA | | | met |
+| supply_deviation, -40 C | at most 5 % | 4.80 % (code 15) | 4.38 % (code 28) | 7.77 % (code 0, railed) | pending |
+| supply_deviation, 85 C | at most 5 % | 1.44 % (code 18) | 2.60 % (code 31, railed) | 5.08 % (code 3) | pending |
+| supply_deviation_stretch | at most 2.5 % (stretch) | as above | as above | as above | missed, gates nothing |
+| temperature_drift | at most 10 % | 4.83 % (code 17) | | | met |
+| startup | at most 5 us | 1.37 us | 1.73 us | 1.27 us | met |
+| model_agreement | at most 3 % | | | | pending, model not built |
+| trim_step | at most 2 % | | | | pending, model bench not built |
+| jitter_stretch | at most 30 ps (stretch) | | | | not measured, model not built |
+| logic_bench | 0 failures | | | | pending, bench not built |
+| logic_reset | 0 unknown outputs | | | | pending, test not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | pending, flow not built |
+
+The project adds three rows of its own. bias_current_floor holds the bias
+resistor voltage (branch current times R) at the end of the startup run above
+40 mV: 70.4 mV, 57.8 mV and 83.1 mV. trim_not_railed and trim_no_error hold
+the calibrate search off the ends of the code range and off err: both are 0
+at all three corners.
+
+The supply bench trims at 3.0 V at its own temperature, so its codes differ
+from the calibrate codes. The fast process at -40 C needs a code below 0, and
+ss at 85 C one above 31, so the trim range does not yet cover those crossings
+(design notes, section 4). The sweep at ff shows the frequency rising with
+the supply, and this is the open item for the corner work.
 
 ## 3. Ports
 
@@ -74,7 +107,18 @@ and holds the cells, benches and simulator options. `signoff/pending` lists
 every row that is not met and every part of the specification that is not
 built yet, each with its reason.
 
-RUN_TIME
+The whole `signoff run` took 62 minutes of wall time and 343 CPU minutes
+on 8 cores (`time signoff run`, same run as the table). Most of it is the
+eleven calibrate runs. The calibrate run at ss_cold took 1755 s on one core,
+measured from its run folder (deck written to log closed), and the one at tt
+took 1020 s. A supply run (five trim points and the sweep) took 857 s to
+1988 s of CPU time, as printed at the end of each bench's command log. On a
+2-core machine the same run would take about three hours, more than CI allows.
+The wall time of `.ci/run` on a clean clone is given in section 4.1.
+
+### 4.1 CI run
+
+CI_RESULT
 
 ## 5. Repository
 
