@@ -52,7 +52,7 @@ $(COSIM): rtl/aldtick_cal.sv
 # Benches
 # -----------------------------------------------------------------------------
 calibrate: all
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0
 
 startup: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt

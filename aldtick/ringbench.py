@@ -98,6 +98,8 @@ def simulate(point, name):
     point.frequency_mhz = frequency(waves["time"], waves["n1"], point.vdd / 2, after=SETTLE) / 1e6
     rise, fall = transition_times(waves["time"], waves["n1"], 0.2 * point.vdd, 0.8 * point.vdd, after=SETTLE)
     point.rise_ns, point.fall_ns = rise * 1e9, fall * 1e9
+
+    # clk_out must toggle too, or the point fails
     frequency(waves["time"], waves["clk"], conditions["vdd_logic"] / 2, after=SETTLE)
     data.unlink()
     return point

@@ -96,8 +96,6 @@ let railed_flag = railed_level gt 0.5
 let err_flag = err_level gt 0.5
 
 print freq_mhz freq_error_pct lock_us idd_ua final_code railed_flag err_flag
-rusage cputime
-rusage totaltime
 .endc
 
 .end
