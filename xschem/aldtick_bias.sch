@@ -8,6 +8,7 @@ T {================================================================
  aldtick_bias.sch
  Self-biased beta-multiplier current reference
 ================================================================} -900 -1500 0 0 0.4 0.4 {}
+T {First typed out by a placement script, edited as a sheet since.} -900 -1540 0 0 0.2 0.2 {}
 T {---- pmos mirror -------------------------------------------------} -900 -1000 0 0 0.35 0.35 {}
 T {diode, 5 units of 200n
 L=10u keeps lambda low} -70 -755 0 0 0.2 0.2 {}

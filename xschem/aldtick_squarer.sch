@@ -8,6 +8,7 @@ T {--------------------------------------------
 aldtick_squarer.sch
 Ring output squarer in the vdd domain
 --------------------------------------------} -400 -620 0 0 0.3 0.3 {}
+T {First typed out by a placement script, edited as a sheet since.} -400 -660 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -420 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -380 -400 0 0 {name=p2 lab=vss}
 C {ipin.sym} -380 -380 0 0 {name=p3 lab=in}
