@@ -118,8 +118,8 @@ The wall time of `.ci/run` on a clean clone is given in section 4.1.
 
 ### 4.1 CI run
 
-`.ci/run` was run on a fresh clone of commit 75ab7ea, with an empty HOME
-and CI=true, on this 8-core machine. It took 52 minutes of wall time and 282
+`.ci/run` was run on a fresh clone of commit 3967733, with an empty HOME
+and CI=true, on this 8-core machine. It took 51 minutes of wall time and 270
 CPU minutes (`time bash .ci/run`). The 21 pytest tests passed and `signoff
 run` ended with `SIGNOFF OPEN`: every failed item is on the pending list. Its
 figures are equal to those of section 2.
