@@ -11,11 +11,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .search import successive_approximation
-from .waveform import WaveformError, frequency, read_wrdata, transition_times
+from .waveform import WaveformError, crossings, frequency, read_wrdata, transition_times
 
 ROOT = Path(__file__).resolve().parent.parent
-SETTLE = 2.0e-6
-STOP = 4.0e-6
+STEP = 0.5e-9
+STOP = 1.6e-6
+SKIP = 2
+CYCLES = 10
 PROBES = ("n1", "clk")
 
 
@@ -47,7 +49,12 @@ def environment():
 
 
 def deck(point, header, netlist, vdd_logic, data):
+    """A fixed-code point that starts from its operating point.
+
+    The ring nodes are set by .ic, without uic, so the bias chain starts at its
+    DC solution and the ring leaves the metastable point at once."""
     bits = [(point.code >> bit) & 1 for bit in range(5)]
+    high = f"{point.vdd:g}"
     lines = [
         f"* aldtick ring point, code {point.code}, {point.vdd:g} V",
         f'.include "{header}"',
@@ -61,17 +68,16 @@ def deck(point, header, netlist, vdd_logic, data):
         "xdut vdd vdd_logic 0 en code4 code3 code2 code1 code0 clk_out aldtick",
         "xload clk clk_out vdd_logic 0 sg13g2_buf_1",
         f"venable en_source 0 {vdd_logic:g}",
-        "renable en_source en_in 50",
-        "xenable en en_in vdd_logic 0 sg13g2_buf_1",
+        "renable en_source en 1k",
     ]
     for bit, level in enumerate(bits):
         lines += [f"vcode{bit} code{bit}_source 0 {level * vdd_logic:g}",
-                  f"rcode{bit} code{bit}_source code{bit}_in 50",
-                  f"xcode{bit} code{bit} code{bit}_in vdd_logic 0 sg13g2_buf_1"]
+                  f"rcode{bit} code{bit}_source code{bit} 1k"]
     lines += [
+        f".ic v(xdut.n1)={high} v(xdut.n2)=0 v(xdut.n3)={high} v(xdut.n4)=0 v(xdut.n5)={high}",
         ".control",
         "save xdut.n1 clk",
-        f"tran 0.2n {STOP:g}",
+        f"tran {STEP:g} {STOP:g}",
         f"wrdata {data} xdut.n1 clk",
         ".endc",
         ".end",
@@ -95,12 +101,21 @@ def simulate(point, name):
         raise WaveformError(f"ngspice failed on {path.name}: {failed[:1] or done.returncode}")
 
     waves = read_wrdata(data, PROBES)
-    point.frequency_mhz = frequency(waves["time"], waves["n1"], point.vdd / 2, after=SETTLE) / 1e6
-    rise, fall = transition_times(waves["time"], waves["n1"], 0.2 * point.vdd, 0.8 * point.vdd, after=SETTLE)
+    time, node = waves["time"], waves["n1"]
+    settled = crossings(time, node, point.vdd / 2)
+    if len(settled) < SKIP + CYCLES + 1:
+        raise WaveformError(f"{path.name}: only {len(settled)} periods in {STOP:g} s")
+    after = settled[SKIP - 1]
+    point.frequency_mhz = frequency(time, node, point.vdd / 2, after=after, cycles=CYCLES) / 1e6
+    # The nodes swing less than rail to rail at the fast corners, so the
+    # transition levels are taken from the node's own swing.
+    settled_part = node[time > after]
+    low, high = settled_part.min(), settled_part.max()
+    rise, fall = transition_times(time, node, low + 0.2 * (high - low), low + 0.8 * (high - low), after=after)
     point.rise_ns, point.fall_ns = rise * 1e9, fall * 1e9
 
     # clk_out must toggle too, or the point fails
-    frequency(waves["time"], waves["clk"], conditions["vdd_logic"] / 2, after=SETTLE)
+    frequency(time, waves["clk"], conditions["vdd_logic"] / 2, after=after)
     data.unlink()
     return point
 
@@ -117,6 +132,14 @@ def trim(vdd, temp):
     for trial, mhz in trials:
         print(f"trial code {trial:2d}: {mhz:.4f} MHz")
     return code, points
+
+
+def at_code(points, code, vdd, temp, name):
+    """The trim search's own point where it ran at these conditions, else a new one."""
+    point = points.get(code)
+    if point is not None and point.vdd == vdd and point.temp == temp:
+        return point
+    return simulate(Point(code, vdd, temp), name)
 
 
 def run(main, name):

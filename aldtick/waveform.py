@@ -79,3 +79,35 @@ def largest_deviation(values, reference):
         raise WaveformError("no values, or a reference that is not positive")
     key = max(values, key=lambda name: abs(values[name] / reference - 1))
     return abs(values[key] / reference - 1) * 100, key
+
+
+def settling_time(time, value, band, final_from):
+    """First time after which value stays within a relative band of its final value.
+
+    The final value is the mean after final_from. The band is two-sided, so an
+    overshoot counts as much as a slow approach."""
+    tail = value[time >= final_from]
+    if len(tail) == 0:
+        raise WaveformError(f"no samples after {final_from:g} s for the final value")
+    final = tail.mean()
+    if final == 0:
+        raise WaveformError("final value is zero, so no relative band exists")
+    outside = np.nonzero(np.abs(value / final - 1) > band)[0]
+    if len(outside) == 0:
+        return float(time[0]), float(final)
+    if outside[-1] + 1 >= len(time):
+        raise WaveformError("the signal is still outside its band at the end")
+    return float(time[outside[-1] + 1]), float(final)
+
+
+def period_settling_time(edges, band, tail=10):
+    """Time of the edge after which every period lies within a relative band of the final period."""
+    periods = np.diff(edges)
+    if len(periods) < tail + 2:
+        raise WaveformError(f"only {len(periods)} periods, too few to judge settling")
+    final = periods[-tail:].mean()
+    outside = np.nonzero(np.abs(periods / final - 1) > band)[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    if first > len(periods) - tail:
+        raise WaveformError("the period is still outside its band at the end")
+    return float(edges[first]), float(final)

@@ -22,30 +22,25 @@ rlogic   logic_source vdd_logic 1
 * -----------------------------------------------------------------------------
 xdut vdd vdd_logic 0 en code4 code3 code2 code1 code0 clk_out aldtick
 
-* Standard-cell load on clk_out, and the code drivers
+* Standard-cell load on clk_out
 xclock  clk_osc clk_out vdd_logic 0 sg13g2_buf_1
-xcode4  code4 cal_code4 vdd_logic 0 sg13g2_buf_1
-xcode3  code3 cal_code3 vdd_logic 0 sg13g2_buf_1
-xcode2  code2 cal_code2 vdd_logic 0 sg13g2_buf_1
-xcode1  code1 cal_code1 vdd_logic 0 sg13g2_buf_1
-xcode0  code0 cal_code0 vdd_logic 0 sg13g2_buf_1
 
 * -----------------------------------------------------------------------------
-* Reference and control inputs through standard-cell drivers
+* Enable and reset, through source resistors
 * -----------------------------------------------------------------------------
-vref     ref_source   0 pulse(0 {vdd_logic} 20n 0.3n 0.3n 15.325n 31.25n)
-vreset   reset_source 0 pwl(0 0 200n 0 200.3n {vdd_logic})
+vreset   rst_n        0 pwl(0 0 200n 0 200.3n {vdd_logic})
 venable  en_source    0 pwl(0 0 1u 0 1.0003u {vdd_logic})
-rref     ref_source   ref_in   50
-rreset   reset_source reset_in 50
-renable  en_source    en_in    50
-xref     clk_ref ref_in   vdd_logic 0 sg13g2_buf_2
-xreset   rst_n   reset_in vdd_logic 0 sg13g2_buf_1
-xenable  en      en_in    vdd_logic 0 sg13g2_buf_1
+renable  en_source    en 1k
 
 * -----------------------------------------------------------------------------
 * Calibration logic in Icarus
 * -----------------------------------------------------------------------------
+* The 32 MHz reference reaches nothing but the logic, whose input is digital,
+* so it enters the bridge through its source resistor without a buffer.
+vref      ref_source 0 pulse(0 {vdd_logic} 20n 0.3n 0.3n 15.325n 31.25n)
+rref      ref_source clk_ref 50
+cl_ref    clk_ref 0 5f
+
 * The bridge thresholds are equal on purpose: a gap between them reads as X,
 * which Icarus counts as an extra clock edge.
 .model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p
@@ -56,6 +51,11 @@ ain   [clk_ref rst_n en en clk_osc] [ref_d rst_d en_d start_d osc_d] to_logic
 acal  [ref_d rst_d en_d start_d osc_d] [code4_d code3_d code2_d code1_d code0_d locked_d err_d railed_d] cal_logic
 aout  [code4_d code3_d code2_d code1_d code0_d locked_d err_d railed_d]
 +     [cal_code4 cal_code3 cal_code2 cal_code1 cal_code0 locked err railed] to_analog
+rcode4 cal_code4 code4 1k
+rcode3 cal_code3 code3 1k
+rcode2 cal_code2 code2 1k
+rcode1 cal_code1 code1 1k
+rcode0 cal_code0 code0 1k
 cl_locked locked 0 5f
 cl_err    err    0 5f
 cl_railed railed 0 5f

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aldtick.ringbench import Point, run, simulate, trim
+from aldtick.ringbench import Point, at_code, run, simulate, trim
 from aldtick.waveform import largest_deviation
 
 TRIM_VDD = 3.0
@@ -19,7 +19,7 @@ TEMPERATURES = (-40, 85)
 
 def main():
     code, points = trim(TRIM_VDD, TRIM_TEMP)
-    results = {TRIM_TEMP: points[code] if code in points else simulate(Point(code, TRIM_VDD, TRIM_TEMP), "temp27")}
+    results = {TRIM_TEMP: at_code(points, code, TRIM_VDD, TRIM_TEMP, "temp27")}
     for temp in TEMPERATURES:
         results[temp] = simulate(Point(code, TRIM_VDD, temp), f"temp{temp}")
 

@@ -20,44 +20,37 @@ rlogic   logic_source vdd_logic 1
 xdut vdd vdd_logic 0 en code4 code3 code2 code1 code0 clk_out aldtick
 xclock clk clk_out vdd_logic 0 sg13g2_buf_1
 
-* -----------------------------------------------------------------------------
-* Enable and the reset code 18 through standard-cell drivers
-* -----------------------------------------------------------------------------
-vhigh    high_source 0 {vdd_logic}
-rhigh    high_source high_in 50
-xenable  en high_in vdd_logic 0 sg13g2_buf_1
-xlow     low vdd_logic 0 sg13g2_tielo
-xcode4   code4 high_in vdd_logic 0 sg13g2_buf_1
-xcode3   code3 low     vdd_logic 0 sg13g2_buf_1
-xcode2   code2 low     vdd_logic 0 sg13g2_buf_1
-xcode1   code1 high_in vdd_logic 0 sg13g2_buf_1
-xcode0   code0 low     vdd_logic 0 sg13g2_buf_1
+venable  en_source 0 {vdd_logic}
+renable  en_source en 1k
 
 * -----------------------------------------------------------------------------
-* Run and figures
+* Reset code from the logic, held in reset
+* -----------------------------------------------------------------------------
+* The code lines come from the calibration logic itself, so the reset code is
+* taken from the RTL and nowhere else.
+vzero zero 0 0
+.model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p
+.model to_analog dac_bridge out_low=0 out_high={vdd_logic} out_undef=0 input_load=1f t_rise=100p t_fall=100p
+.model cal_logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/aldtick_cal.vvp"]
+
+ain   [zero zero zero zero zero] [ref_d rst_d en_d start_d osc_d] to_logic
+acal  [ref_d rst_d en_d start_d osc_d] [code4_d code3_d code2_d code1_d code0_d locked_d err_d railed_d] cal_logic
+aout  [code4_d code3_d code2_d code1_d code0_d] [cal_code4 cal_code3 cal_code2 cal_code1 cal_code0] to_analog
+rcode4 cal_code4 code4 1k
+rcode3 cal_code3 code3 1k
+rcode2 cal_code2 code2 1k
+rcode1 cal_code1 code1 1k
+rcode0 cal_code0 code0 1k
+
+* -----------------------------------------------------------------------------
+* Run
 * -----------------------------------------------------------------------------
 * The bias is judged by its branch current (vres is I times R), not by nbias,
 * so a loop stuck at zero current can't pass as settled.
 .control
-save xdut.xbias.vres xdut.n5 vdd
+save xdut.xbias.vres xdut.square clk vdd
 tran 1n 8u
-
-meas tran vres_final avg v(xdut.xbias.vres) from=7u to=8u
-meas tran vdd_final find v(vdd) at=8u
-let vres_mv = vres_final * 1000
-let bias_band = 0.95 * vres_final
-meas tran t_bias when v(xdut.xbias.vres)=$&bias_band cross=last
-let low_level = 0.1 * vdd_final
-let high_level = 0.9 * vdd_final
-meas tran t_low when v(xdut.n5)=$&low_level fall=2
-meas tran t_high when v(xdut.n5)=$&high_level rise=2 td=$&t_low
-let bias_us = t_bias / 1u
-let ring_us = t_high / 1u
-let ready_us = bias_us
-if ring_us > bias_us
-  let ready_us = ring_us
-end
-print ready_us bias_us ring_us vres_mv
+wrdata startup.data xdut.xbias.vres xdut.square clk vdd
 .endc
 
 .end

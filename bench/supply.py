@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aldtick.ringbench import Point, run, simulate, trim
+from aldtick.ringbench import at_code, run, trim
 from aldtick.waveform import largest_deviation
 
 TRIM_VDD = 3.0
@@ -23,13 +23,19 @@ def main():
 
     sweep = {}
     for vdd in SWEEP:
-        point = points[code] if vdd == TRIM_VDD and code in points else simulate(Point(code, vdd, temp), f"vdd{vdd:g}")
+        point = at_code(points, code, vdd, temp, f"vdd{vdd:g}")
         sweep[vdd] = point
         print(f"vdd {vdd:.1f} V: {point.frequency_mhz:.4f} MHz, rise {point.rise_ns:.3f} ns, fall {point.fall_ns:.3f} ns")
+
+    # Both ends of the range at the trim supply
+    for end in (1, 31):
+        point = at_code(points, end, TRIM_VDD, temp, f"end{end}")
+        print(f"f{end}_mhz = {point.frequency_mhz:.6g}")
 
     reference = sweep[TRIM_VDD]
     deviation, worst = largest_deviation({vdd: point.frequency_mhz for vdd, point in sweep.items()}, reference.frequency_mhz)
     print(f"code = {code}")
+    print(f"railed_flag = {int(code in (0, 31))}")
     print(f"freq_mhz = {reference.frequency_mhz:.6g}")
     print(f"deviation_pct = {deviation:.6g}")
     print(f"worst_vdd = {worst:g}")

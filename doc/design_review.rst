@@ -9,7 +9,8 @@ The plan was reviewed against the requirements before design work, and again
 by a second reading of the plan. Each finding below was worked as a concrete
 failing case. The covering test or run is marked *present* where it exists in
 this repository, and *with the part* where it arrives with a block that is not
-built yet.
+built yet. Section 2 holds the findings on the first circuit and section 3
+the review of the revised stage, chain and trim (``doc/architecture.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +117,146 @@ built yet.
        I times R) within 5 % of its settled value, and a row of the
        project's own holds vres above an absolute floor.
      - startup bench and the row ``bias_current_floor``: present
+
+2. Findings on the first circuit
+================================
+
+The first circuit was read from its netlists and waveforms and run at points
+outside CI. The findings and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Supply deviation 7.77 % at ff, -40 C (code 0, railed) and 5.08 % at
+       ff, 85 C. The chain's output conductance flattened a ring that slows
+       with vdd, and nothing tied that coefficient to the pull-up.
+     - high
+     - Strong pull-up, switch below the source and a MOS gate load make the
+       ring cell flat on its own (within 1.2 % from an ideal current at all
+       six points); the chain uses long channels and adds about 2 %.
+     - ``supply`` at six points, ``make supply-terms`` (design notes,
+       section 7): present
+   * - R2
+     - Frequency sigma before trim 4 % to 7 %, from small diodes at low
+       current density driving large copies.
+     - high
+     - Budget by group (design notes, section 8); diodes moved into the
+       cells of their copies and sized with their copies.
+     - row ``stage_sigma`` (30 seeds, three corners): present
+   * - R3
+     - The trim range misses the supply bench's points at both ends, and
+       the trip point spread alone is worth about 9 codes.
+     - high
+     - MOS gate load (4 % spread, smallest at ss), bias resistor mostly
+       rsil (coefficient near zero), ratio (85 + code) / (116 - code).
+     - rows ``trim_reach_*``, ``supply_trim_reach_*``,
+       ``supply_trim_not_railed``; ``make crossings``: present
+   * - R4
+     - With en low the ring kept running with growing periods for tens of
+       microseconds and drew about 1.3 uA.
+     - high
+     - vdd-level enables from the bias; every node of the chain and ring
+       is held, and the ring rests with n1 high and n2, n4 low.
+     - deck ``powerdown``, rows ``powerdown_*``: present
+   * - R5
+     - The bias overshoots three times its final current and the startup
+       bench saw only the rising edge.
+     - medium
+     - Weaker injector, a copy of MN1 ends the injection; two-sided bands
+       on the bias branch and the ring period; the search waits for 32
+       clk_osc edges.
+     - ``startup`` (two-sided), ``calibrate``: present
+   * - R6
+     - One calibrate run took 17 to 29 CPU minutes and a clean-clone CI run
+       passed its bench bound.
+     - high
+     - Legs merged per bit, fixed-code points from the operating point,
+       xtrtol kept at 7 with XSPICE, buffers removed from static lines.
+     - README, section 4: present
+   * - R7
+     - The reset code was typed in two places; the trip point was stated
+       two ways.
+     - low
+     - The startup and powerdown decks take the code from the logic held
+       in reset; the trip drop is printed by ``stage``.
+     - ``startup``, ``powerdown``, ``stage``: present
+   * - R8
+     - No row checked the code steps under mismatch; 19 of 30 seeds had a
+       step above 2 % at a carry.
+     - high
+     - Unit 0.3 um / 30 um at 100 nA (0.9 % sigma), nominal step at most
+       1.8 %.
+     - row ``carry_step`` (8 seeds): present
+
+3. Review of the revised stage, chain and trim
+==============================================
+
+The revised plan was given with the specification to one reviewer who had no
+part in it, with an exploration netlist and a deck to run it. Its findings
+and what was done are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - The plan's 64 s for the first 3 us of calibrate gives about 10.7
+       minutes for a whole run, not 4 to 6.
+     - high
+     - Measured on the built deck: the reference enters the bridge
+       without a buffer and xtrtol stays at 7; about 5 minutes at tt.
+     - README, section 4: present
+   * - V2
+     - With en raised after the ramp the bias overshoots by 230 % to
+       278 %, because the injection ends only near the final current.
+     - medium
+     - The device that ends the injection is a copy of MN1; the injector
+       is 0.3 um / 4 um.
+     - ``startup``, ``powerdown`` restart: present
+   * - V3
+     - f(31) at ss, -40 C is only 0.55 % above 16.25 MHz, and 2 fF per
+       ring node removes it.
+     - medium
+     - Ring wire estimate raised to 6 fF, range re-centred; the extracted
+       core replaces the estimate.
+     - rows ``trim_reach_slow``, ``supply_trim_reach_slow``: present
+   * - V4
+     - Devices beyond the model's range (L up to 10 um, W per finger 0.3
+       um to 10 um).
+     - medium
+     - Long devices are stacks of devices of 10 um or less; fingers of
+       10 um or less.
+     - netlists: present
+   * - V5
+     - n5 never reaches the low rail at ff_hot, so a rail test on the ring
+       node would never pass.
+     - medium
+     - The startup bench judges the full swing at the squarer output.
+     - ``startup``: present
+   * - V6
+     - Reference fed straight to the logic; code and en lines driven by
+       bridges and resistors in place of standard cells.
+     - medium
+     - The reference is a real edge through 50 ohm into the bridge, which
+       is the logic's input; the code and en lines keep a 1 kohm source
+       and their real load. Kept, for run time.
+     - ``calibrate``
+   * - V7
+     - rppd is used, but the specification names rsil and cap_cmim.
+     - low
+     - The resistor is 96 % rsil by value; rppd stays as a short trim
+       segment. cap_cmim remains in the enable delay; the ring load is a
+       kit MOS gate, chosen for its spread.
+     - design notes, section 7

@@ -23,8 +23,8 @@ module aldtick_cal #(
     // Search constants
     // =========================================================================
 
-    localparam logic [7:0] WARM_EDGES       = 8'd16;
-    localparam logic [7:0] WARM_TIMEOUT     = 8'd160;
+    localparam logic [7:0] WARM_EDGES       = 8'd32;
+    localparam logic [7:0] WARM_TIMEOUT     = 8'd224;
     localparam logic [7:0] SETTLE_CYCLES    = 8'd8;
     localparam logic [7:0] WINDOW_CYCLES    = 8'd128;
     localparam logic [7:0] COUNT_TARGET     = 8'd64;

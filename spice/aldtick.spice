@@ -6,12 +6,13 @@
 .subckt aldtick vdd vdd_logic vss en code4 code3 code2 code1 code0 clk_out
 
 * Bias and trim
-xbias    vdd vss en nbias                                            aldtick_bias
+xbias    vdd vss en nbias enhv enb                                   aldtick_bias
 xdac     vss en nbias code4 code3 code2 code1 code0 itrim            aldtick_trim_dac
-xmirror  vdd vdd_logic vss en itrim code4 code3 code2 code1 code0 vbn aldtick_mirror
+xmirror  vdd vdd_logic vss en enhv enb itrim code4 code3 code2 code1 code0 vbn
++        aldtick_mirror
 
 * Ring and clock path
-xring    vdd vss vbn n1 n2 n3 n4 n5                                  aldtick_ring
+xring    vdd vss enhv enb vbn n1 n2 n3 n4 n5                         aldtick_ring
 xsquarer vdd vss n5 square                                           aldtick_squarer
 xshifter vdd_logic vss square clk_out                                aldtick_level_shifter
 

@@ -6,8 +6,8 @@
 import numpy as np
 import pytest
 
-from aldtick.waveform import (WaveformError, crossings, frequency, largest_deviation, read_wrdata,
-                              transition_times)
+from aldtick.waveform import (WaveformError, crossings, frequency, largest_deviation, period_settling_time,
+                              read_wrdata, settling_time, transition_times)
 
 
 def square(frequency_hz, duty=0.5, length=2e-6, step=0.1e-9, delay=0.0, high=3.0, edge=1e-9):
@@ -107,3 +107,46 @@ def test_wrdata_columns_are_read_in_order(tmp_path):
     data = read_wrdata(path, ["a", "b"])
     assert list(data["a"]) == [0.1, 0.2, 0.3]
     assert list(data["b"]) == [2.0, 2.5, 2.9]
+
+
+# -----------------------------------------------------------------------------
+# Settling
+# -----------------------------------------------------------------------------
+def overshoot(peak, final=1.0, start=1e-6, tau=0.3e-6):
+    time = np.linspace(0, 8e-6, 8001)
+    value = np.where(time < start, 0.0, final + (peak - final) * np.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settling_time_of_an_overshoot():
+    time, value = overshoot(peak=2.0)
+    settled, final = settling_time(time, value, 0.05, final_from=7e-6)
+    # 1 + exp(-t/tau) falls to 1.05 at t = tau ln 20
+    assert settled == pytest.approx(1e-6 + 0.3e-6 * np.log(20), abs=5e-9)
+    assert final == pytest.approx(1.0, rel=1e-3)
+
+
+def test_settling_band_is_two_sided():
+    rising, _ = settling_time(*overshoot(peak=0.5), 0.05, final_from=7e-6)
+    falling, _ = settling_time(*overshoot(peak=1.5), 0.05, final_from=7e-6)
+    assert rising == pytest.approx(1e-6 + 0.3e-6 * np.log(10), abs=5e-9)
+    assert falling == pytest.approx(rising, abs=5e-9)
+
+
+def test_a_signal_still_moving_at_the_end_has_no_settling_time():
+    time = np.linspace(0, 8e-6, 801)
+    with pytest.raises(WaveformError):
+        settling_time(time, time * 1e6, 0.05, final_from=4e-6)
+
+
+def test_period_settling_after_a_fast_start():
+    periods = [40e-9] * 5 + [58e-9] * 3 + [62.5e-9] * 20
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    settled, final = period_settling_time(edges, 0.02)
+    assert final == pytest.approx(62.5e-9)
+    assert settled == pytest.approx(edges[8])
+
+
+def test_period_settling_needs_enough_periods():
+    with pytest.raises(WaveformError):
+        period_settling_time(np.arange(5) * 62.5e-9, 0.02)
