@@ -272,19 +272,3 @@ C {lab_pin.sym} 920 830 0 1 {name=l178 lab=pout}
 C {lab_pin.sym} 920 800 0 1 {name=l179 lab=vdd}
 C {lab_pin.sym} 880 800 0 0 {name=l180 lab=enhv}
 T {holds pout at vdd when off} 960 755 0 0 0.18 0.18 {}
-C {capa.sym} -300 1400 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -300 1370 0 1 {name=l181 lab=itrim}
-C {lab_pin.sym} -300 1430 0 1 {name=l182 lab=vss}
-T {wire estimate} -270 1390 0 0 0.18 0.18 {}
-C {capa.sym} -150 1400 0 0 {name=CW2 m=1 value=40f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -150 1370 0 1 {name=l183 lab=vx}
-C {lab_pin.sym} -150 1430 0 1 {name=l184 lab=vss}
-T {wire estimate} -120 1390 0 0 0.18 0.18 {}
-C {capa.sym} 0 1400 0 0 {name=CW3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 1370 0 1 {name=l185 lab=pout}
-C {lab_pin.sym} 0 1430 0 1 {name=l186 lab=vss}
-T {wire estimate} 30 1390 0 0 0.18 0.18 {}
-C {capa.sym} 150 1400 0 0 {name=CW4 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 150 1370 0 1 {name=l187 lab=vbn}
-C {lab_pin.sym} 150 1430 0 1 {name=l188 lab=vss}
-T {wire estimate} 180 1390 0 0 0.18 0.18 {}

@@ -166,11 +166,3 @@ C {lab_pin.sym} 1820 330 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1820 300 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1780 300 0 0 {name=l112 lab=code4}
 T {units 0.3u/30u: 0.9 % current sigma each, sets the carry steps} 300 460 0 0 0.18 0.18 {}
-C {capa.sym} -300 600 0 0 {name=CW1 m=1 value=20f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -300 570 0 1 {name=l113 lab=itrim}
-C {lab_pin.sym} -300 630 0 1 {name=l114 lab=vss}
-T {wire estimate} -270 590 0 0 0.18 0.18 {}
-C {capa.sym} -150 600 0 0 {name=CW2 m=1 value=30f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} -150 570 0 1 {name=l115 lab=nbias}
-C {lab_pin.sym} -150 630 0 1 {name=l116 lab=vss}
-T {wire estimate} -120 590 0 0 0.18 0.18 {}

@@ -72,12 +72,6 @@ class Sheet:
         if note:
             self.text(note, x + 60, y - 45)
 
-    def wire(self, name, x, y, net, value):
-        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} footprint=1206 device=\"wire estimate\"}}")
-        self.label(x, y - 30, net, 1)
-        self.label(x, y + 30, "vss", 1)
-        self.text("wire estimate", x + 30, y - 10)
-
     def write(self, name):
         (HERE / f"{name}.sch").write_text(HEADER + "\n".join(self.lines) + "\n")
 
@@ -122,8 +116,6 @@ def trim_dac():
     code_legs(sheet, "itrim", "nbias", "code{bit}", "bit {bit}: {weight} units")
     sheet.text("units 0.3u/30u: 0.9 % current sigma each, sets the carry steps", 300, 460)
 
-    sheet.wire("CW1", -300, 600, "itrim", "20f")
-    sheet.wire("CW2", -150, 600, "nbias", "30f")
     sheet.write("aldtick_trim_dac")
 
 
@@ -165,10 +157,6 @@ def mirror():
               note="feeds the diode in the ring cell")
     sheet.mos("pmos", "MPH2", 900, 800, "pout", "enhv", "vdd", "vdd", HOLD_PMOS, note="holds pout at vdd when off")
 
-    sheet.wire("CW1", -300, 1400, "itrim", "20f")
-    sheet.wire("CW2", -150, 1400, "vx", "40f")
-    sheet.wire("CW3", 0, 1400, "pout", "10f")
-    sheet.wire("CW4", 150, 1400, "vbn", "20f")
     sheet.write("aldtick_mirror")
 
 
@@ -198,7 +186,6 @@ def ring():
                   note="switch below the source: its channel charge goes to vss" if first else None)
         sheet.mos("nmos", f"MC{stage}", x + 200, -100, "vss", node, "vss", "vss", RING_LOAD,
                   note="gate load, stays in inversion over the fall" if first else None)
-        sheet.wire(f"CW{stage}", x + 200, 100, node, "6f")
 
     sheet.mos("pmos", "MH1", 0, 300, "n1", "enhv", "vdd", "vdd", HOLD_PMOS,
               note="off state: n1 high, n2 and n4 low, n3 and n5 follow")
