@@ -19,7 +19,7 @@ CELLS    := aldtick_bias aldtick_trim_dac aldtick_mirror aldtick_ring \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM    := build/rtl/aldtick_cal.vvp
 
-.PHONY: all schematics netlists rtl calibrate startup topology test pytest signoff clean
+.PHONY: all schematics netlists rtl calibrate startup topology supply-terms crossings test pytest signoff clean
 
 all: netlists rtl
 
@@ -57,9 +57,24 @@ calibrate: all
 startup: all
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt
 
-# Design runs for the stage topology, outside CI
+# Design runs outside CI
 topology:
 	bash bench/design/run_topology.sh build/design
+
+supply-terms: all
+	$(PYTHON) bench/design/supply_terms.py | tee build/design/supply_terms.txt
+
+CROSSINGS := ff_hot_low tt_wcs_low tt_bcs_high ss_hot ff_cold
+
+crossings: all
+	@mkdir -p build/design
+	for corner in $(CROSSINGS); do \
+	  for bench in startup powerdown stage reach; do \
+	    $(SIGNOFF) sim bench/design/crossings.toml $$bench --corner $$corner || exit 1; \
+	  done; \
+	done 2>&1 | tee build/design/crossings.txt
+	$(SIGNOFF) sim $(CONFIG) reach --corner ss_cold --samples 8 2>&1 | tee -a build/design/crossings.txt
+	$(SIGNOFF) sim $(CONFIG) reach --corner ff_hot --samples 8 2>&1 | tee -a build/design/crossings.txt
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -147,3 +147,214 @@ The first calibrate deck stepped at 0.2 ns with reltol 1e-4 and ran to a fixed
 time points for the first 3 us. The deck now steps at 1 ns with the default
 tolerance, uses gear integration, and stops 1.5 us after lock. On the first
 3 us this cut the CPU time from 184 s to 85 s with the machine loaded.
+
+7. Revised stage and supply compensation
+========================================
+
+The revised stage, chain and trim are described in ``doc/architecture.rst``;
+this section and the following ones record how they were reached and what
+failed on the way. The supply behaviour of the parts was measured with
+``make supply-terms`` (typical resistors and capacitors at tt, wcs at ss,
+bcs at ff) and is shown in the following table, relative to 3.0 V.
+
+==========  ==================  ==================  ==================
+point       ring cell from an   chain current into  whole clock,
+            ideal 4.8 uA        the ring's diode    code 16
+==========  ==================  ==================  ==================
+tt, -40 C   +0.57 / -0.52 %     -2.17 / +1.97 %     -0.72 / +1.51 %
+tt, 85 C    -0.48 / +0.13 %     -1.63 / +1.47 %     -0.51 / +2.36 %
+ss, -40 C   -0.04 / -0.38 %     -2.20 / +1.97 %     -0.86 / +1.10 %
+ss, 85 C    -1.01 / -0.04 %     -1.64 / +1.46 %     -0.83 / +1.64 %
+ff, -40 C   +0.95 / +0.32 %     -2.16 / +1.97 %     -0.45 / +2.33 %
+ff, 85 C    +0.39 / +1.21 %     -1.63 / +1.47 %     -0.33 / +2.77 %
+==========  ==================  ==================  ==================
+
+The figures are for 2.4 V and 3.6 V; the run was made with the ring's wire
+estimate of 6 fF. The ring cell is flat on its own within 1.2 % at every
+point, so the compensation does not depend on a coefficient that must follow
+the pull-up. Three things make it flat. The pull-up PMOS is strong (4 um /
+0.4 um), so a node rises fast and the next stage starts its fall as soon as
+its pull-up is off; the fall to the trip point (0.74 V below vdd at tt, from
+the stage bench) does not depend on vdd. The switch sits between the source
+and vss, so the source's channel charge no longer flows out of the node when
+the switch closes. The source's own output conductance (L = 4 um) adds the
+small positive coefficient that the rest of the stage needs. What the chain
+adds, about 2 % from 3.0 V to 3.6 V, comes from the output conductance of
+its PMOS copies.
+
+Candidates that were tried and dropped:
+
+* The first circuit's coefficient from the chain's output conductance
+  over-compensated wherever the PMOS was fast (7.77 % at ff, -40 C).
+* A longer source (8 um) for matching. With the switch above it, its
+  channel charge gave 20 % more frequency at 2.4 V at ss; with the switch
+  below, its drain junction on the node gave 7 % to 9 % less. The source
+  stays at 4 um.
+* A weaker pull-up (1 um) makes the rise share, and with it the supply
+  slope, depend on the PMOS corner: from an ideal current the ring moved
+  +5.5 % / -2.8 % at tt.
+
+8. Mismatch budget
+==================
+
+Each mirror relation adds gm/Id times its threshold difference, with the
+kit's sigma of delvto of 7 mV um (sg13_hv_nmos) and 4.5 mV um (sg13_hv_pmos)
+over the square root of the gate area. The stage current's sigma/mean from
+groups of devices, the other devices' mismatch switched off with mm_ok = 0,
+at code 16 and ss_cold (100 seeds, ring nodes held 0.3 V below vdd), is
+shown in the following table. The resistors alone give 0.08 % and are in
+each group.
+
+==================================  ===========
+group                               ss_cold
+==================================  ===========
+bias MN1 / MN2                      0.40 %
+bias MP1 / MP2 / MP3                0.38 %
+nbias diode / DAC units             0.21 %
+both PMOS copies                    0.36 %
+bank / output leg                   0.25 %
+vbn diode / sources                 0.41 %
+sources among themselves            0.43 %
+==================================  ===========
+
+The bias core pair was then doubled (MN1 400 um / 4 um), which takes its
+share to about 0.28 %. The frequency follows the stage current with an
+exponent of 0.78, measured on the ring from an ideal current between 2.4 uA
+and 5.4 uA, so the predicted frequency sigma before trim is about 0.7 % at
+ss_cold and less at the other corners.
+
+Two shares cannot be bought with area alone. For a device of given length
+and current, gm/Id times the threshold sigma goes as 1 / (L sqrt(I)), so the
+ring sources (L = 4 um, held there by the supply behaviour of section 7) and
+the vbn diode are set by their current. The bias PMOS are not stacked: a
+stack halved their share but slowed the pgate node so much that the search
+timed out before the ring started at ss_cold (section 13).
+
+The row ``stage_sigma`` confirms the budget on the DC bench ``stage`` with
+30 seeds at each corner. On the schematic run of commit 56b7a43 it gave
+0.61 % at tt, 0.75 % at ss_cold and 0.51 % at ff_hot. The estimate from 30 seeds varies: on
+the design before the doubled core pair, seeds 1 to 30 gave 1.46 % in stage
+current where seeds 31 to 60 gave 0.99 % and all 100 seeds 1.11 %.
+
+9. Carry steps
+==============
+
+At a major carry, 2^k - 1 units are swapped for 2^k in the DAC and in the
+bank, so the step's sigma is sqrt(31) sigma_u / sqrt(2) of the step at 15/16.
+The 0.3 um / 30 um unit at about 100 nA has a current sigma of about 0.9 %,
+three sigma of the step is then about 0.2 % of frequency, and the nominal
+steps are at most 1.77 % (ss_cold, code 0 to 1). The row ``carry_step``
+(bench ``carry``, 8 seeds at tt) gave 1.44 % to 1.60 % on the schematic.
+
+10. Trim span and spread
+========================
+
+The shares of the spread at code 16 and 3.0 V, relative to typical, were
+measured on the revised chain with the resistor mix of the first circuit
+(76 % rsil) and are shown in the following table.
+
+==============================  ===========================
+share                           frequency
+==============================  ===========================
+bias resistor, wcs / bcs        -10.5 % / +13.6 %
+MOS, ss / ff, 27 C              -2.9 % / +3.6 %
+temperature, -40 C / 85 C       -1.7 % / +2.8 %
+==============================  ===========================
+
+The MOS share is small because the gate load is thinnest at ss, where the
+trip point is deepest. With that mix the bias current rose with
+temperature, which made ss_cold slower and ff_hot faster, the two ends of
+the range. The resistor was changed to 96 % rsil, whose coefficient nearly
+cancels the thermal voltage of the weak-inversion core. The fastest f(0)
+and slowest f(31) over the calibrate corners, the supply bench's six points
+and the crossings then moved from 1.527 to 1.444 apart, and the drift at
+typical fell to +2.0 % / +0.6 %.
+
+On the schematic run of commit 56b7a43 the slowest f(31) was 16.88 MHz at
+ss_cold (rows ``trim_reach_slow`` and ``supply_trim_reach_slow``; 3.8 %
+above the 16.25 MHz that the search needs, against the 3 % aim) and the
+fastest f(1) 15.54 MHz at ff_hot (``trim_reach_fast``; 2.9 % below
+16.0 MHz, against the 3 % aim). No search railed.
+
+11. Power-down
+==============
+
+With en low, the bias parks pgate at vdd and passes vdd-level enables to
+the mirror and the ring, which hold every node (architecture, section 7).
+On the schematic run of commit 56b7a43 clk_out gave 3 rising edges after en
+fell at every corner, the mean current with en low was 0.4 nA at tt and
+6 nA at ff_hot, and the bias and ring were settled again 2.6 us to 3.3 us
+after en rose.
+
+12. Start-up
+============
+
+The startup bench judges the bias branch (vres) in a band of 5 % on both
+sides and the ring period in a band of 2 %, with the squarer's full swing.
+The first circuit's bias overshot to three times its final current, and
+its one-sided test passed at 1.14 us where the two-sided band gave 1.87 us.
+
+The revised injector is 0.3 um / 4 um, and the device that ends the
+injection is a copy of MN1, so the injection stops once the core carries
+about a third of its final current. With en raised after the ramp, the
+branch current peaked 17 % (ss_cold), 24 % (tt) and 28 % (ff_hot) above its
+final value (exploration runs before the core pair was doubled). The search
+waits for 32 clk_osc edges, about 2 us, and its first count window opens
+after the ring period has settled. The startup row gave 3.29 us to 4.25 us
+(ss_cold) against 5 us on the schematic run of commit 56b7a43.
+
+13. Failures met during the revision
+====================================
+
+* Long bank and DAC units (0.5 um / 40 um) and large mirror diodes made the
+  chain settle after a code change with a time constant sum of about 1 us,
+  which shifted the next 4 us count by several percent. The trim path was
+  resized for a time constant sum of about 340 ns (0.3 um / 30 um units at
+  100 nA), which leaves a count error of about 0.3 % after the 8 settling
+  cycles.
+* The first large bias (PMOS 20 um / 40 um, core pair L = 20 um) settled in
+  tens of microseconds, and operating points with .ic found different bias
+  states. The bias core now runs at 5 uA with L of 4 um to 10 um.
+* With the ring sources' current fixed, the start-up leaker (three 10 um
+  PMOS in series) beat a device one finger of MN1 wide at -40 C and 3.6 V,
+  so the injector stayed on and the clock ran 32 % fast at the top of the
+  supply. The device that ends the injection is now a full copy of MN1.
+* Stacked bias PMOS (two 10 um devices in series) slowed the pgate node to
+  about 0.44 us; at ss_cold the ring started 2.6 us after en and the search
+  ended with err at the end of its start-up wait. The PMOS are single
+  devices again, the injector was strengthened, and the logic waits up to
+  7 us (224 reference cycles) for the 32 edges.
+* Devices beyond the model's range (L above 10 um, fingers above 10 um)
+  were found by the plan's review and replaced by series stacks.
+* The calibrate deck with a digital reference clock (d_osc) gave "time
+  reversal" errors from the Icarus shim whenever the analog step was cut
+  back after a code change. The reference is an analog pulse through 50 ohm
+  into the bridge.
+* A fixed-code point at ff failed when its node did not reach 20 % of vdd;
+  the transition levels are taken from the node's own swing.
+* The powerdown deck at ff_hot stopped with "timestep too small" during a
+  squarer edge. The voltage and current tolerances were relaxed to 10 uV
+  and 10 pA (``[spice]`` options), after which it ran through.
+
+14. Simulation time
+===================
+
+ngspice reduces trtol from 7 to 1 for the whole circuit as soon as any
+XSPICE device is present, which more than doubled the time points of the
+decks with the logic or with bridges (startup: 21,155 rows against 9,354).
+``set xtrtol=7`` keeps the analog default. The reference through a buffer
+and a bridge cost half the calibrate run; it now enters the bridge through
+its source resistor. Static code and enable lines are driven through 1 kohm
+in place of standard cells. Merging each bit's unit legs into one
+multi-finger device halved the device count.
+
+One calibrate run at tt took about 280 CPU seconds on an idle machine for
+29 us (60,146 time points, 4 Newton iterations each); 25 % more could be
+saved with reltol 2e-3, but the final frequency then moved by 0.7 %, so the
+default tolerance was kept.
+
+``stop when v(locked) > 0.5`` prints "Too many iterations without
+convergence" in some runs (4 of 11 on the schematic run of commit
+56b7a43). It is printed when the stop condition interrupts the transient;
+``resume`` continues from the last accepted point, and the lock time and
+final code of those runs agree with the others.
