@@ -17,11 +17,15 @@ CONFIG   := signoff/aldtick.toml
 CELLS    := aldtick_bias aldtick_trim_dac aldtick_mirror aldtick_ring \
             aldtick_squarer aldtick_level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN    := aldtick_ring aldtick_squarer aldtick_trim_dac aldtick_mirror
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
+BLOCKS   := aldtick_ring aldtick_trim_dac aldtick_mirror
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM    := build/rtl/aldtick_cal.vvp
 
-.PHONY: all schematics netlists rtl calibrate startup topology supply-terms crossings test pytest signoff clean
+.PHONY: all schematics netlists layout layout-rules pngs rtl calibrate startup topology supply-terms crossings test pytest signoff clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -38,6 +42,29 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+layout: $(LAYOUTS)
+
+# magic exits 0 when its script stops on an error, so the old GDS goes first
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Rules that the kit's deck leaves out or checks more loosely
+layout-rules: layout
+	for cell in $(DRAWN); do \
+	  $(PYTHON) aldtick/layout_rules.py --strict build/layout/$$cell.gds || exit 1; \
+	done
+
+pngs: layout
+	for cell in $(DRAWN); do \
+	  klayout -zz -r layout/png.py -rd gds=build/layout/$$cell.gds -rd png=doc/layout_$$cell.png || exit 1; \
+	done
 
 # -----------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -79,13 +106,17 @@ crossings: all
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: pytest signoff
+test: pytest layout-rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks first, each on its own, then the whole clock
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || status=1; done; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

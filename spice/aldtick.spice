@@ -16,4 +16,13 @@ xring    vdd vss enhv enb vbn n1 n2 n3 n4 n5                         aldtick_rin
 xsquarer vdd vss n5 square                                           aldtick_squarer
 xshifter vdd_logic vss square clk_out                                aldtick_level_shifter
 
+* Wires between the cells, which have no drawn top level
+cnbias   nbias  vss  10f
+citrim   itrim  vss  10f
+cvbn     vbn    vss  10f
+cenhv    enhv   vss  10f
+cenb     enb    vss  10f
+cn5      n5     vss  2f
+csquare  square vss  2f
+
 .ends aldtick

@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l28 lab=n5}
 T {switch below the source: its channel charge goes to vss} 60 -45 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MC1 l=2.6u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=MC1 l=2.6u w=2.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -130 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 220 -70 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} 220 -100 0 1 {name=l31 lab=vss}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 420 -30 0 1 {name=l41 lab=m2}
 C {lab_pin.sym} 420 30 0 1 {name=l42 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 380 0 0 0 {name=l44 lab=n1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MC2 l=2.6u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -100 0 0 {name=MC2 l=2.6u w=2.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 620 -70 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 620 -100 0 1 {name=l47 lab=vss}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 820 -30 0 1 {name=l57 lab=m3}
 C {lab_pin.sym} 820 30 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l60 lab=n2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=MC3 l=2.6u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=MC3 l=2.6u w=2.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 1020 -70 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1020 -100 0 1 {name=l63 lab=vss}
@@ -120,7 +120,7 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l73 lab=m4}
 C {lab_pin.sym} 1220 30 0 1 {name=l74 lab=vss}
 C {lab_pin.sym} 1220 0 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l76 lab=n3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MC4 l=2.6u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=MC4 l=2.6u w=2.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -130 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 1420 -70 0 1 {name=l78 lab=vss}
 C {lab_pin.sym} 1420 -100 0 1 {name=l79 lab=vss}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1620 -30 0 1 {name=l89 lab=m5}
 C {lab_pin.sym} 1620 30 0 1 {name=l90 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1580 0 0 0 {name=l92 lab=n4}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -100 0 0 {name=MC5 l=2.6u w=2.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -100 0 0 {name=MC5 l=2.6u w=2.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -130 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 1820 -70 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1820 -100 0 1 {name=l95 lab=vss}

@@ -57,18 +57,3 @@ C {lab_pin.sym} 600 -150 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 600 -180 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 560 -180 0 0 {name=l24 lab=a}
 T {Half the PMOS width for equal edges} 690 -205 0 0 0.18 0.18 {}
-T {--------------------------------------------
-Wire estimates
---------------------------------------------} 560 -60 0 0 0.25 0.25 {}
-C {capa.sym} 600 80 0 0 {name=C1 m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 600 50 0 1 {name=l25 lab=p1}
-C {lab_pin.sym} 600 110 0 1 {name=l26 lab=vss}
-T {wire estimate} 640 70 0 0 0.18 0.18 {}
-C {capa.sym} 760 80 0 0 {name=C2 m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 760 50 0 1 {name=l27 lab=n1}
-C {lab_pin.sym} 760 110 0 1 {name=l28 lab=vss}
-T {wire estimate} 800 70 0 0 0.18 0.18 {}
-C {capa.sym} 920 80 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 920 50 0 1 {name=l29 lab=a}
-C {lab_pin.sym} 920 110 0 1 {name=l30 lab=vss}
-T {wire estimate} 960 70 0 0 0.18 0.18 {}

@@ -32,7 +32,7 @@ RING_PMOS        = ("4u", "0.4u")
 RING_SWITCH      = ("2u", "0.45u")
 RING_SOURCE      = ("12u", "4u", 3)
 VBN_DIODE        = ("36u", "6.5u", 9)  # three in series
-RING_LOAD        = ("2.6u", "2.6u")   # thick-oxide NMOS gate
+RING_LOAD        = ("2.65u", "2.6u")   # thick-oxide NMOS gate
 HOLD             = ("0.5u", "0.45u")  # power-down devices
 HOLD_PMOS        = ("0.5u", "0.4u")
 

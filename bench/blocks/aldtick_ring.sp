@@ -1,0 +1,64 @@
+Aldtick ring block bench
+* =============================================================================
+* aldtick_ring.sp
+* Ring frequency against supply from a fixed bias
+* =============================================================================
+
+.param supply=3.0
+
+* -----------------------------------------------------------------------------
+* Ring fed from an ideal 3.3 uA into its own vbn diode, squarer on n5
+* -----------------------------------------------------------------------------
+vsupply  vdd 0 {supply}
+ibias    vdd vbn 3.3u
+
+xring    vdd 0 vdd 0 vbn n1 n2 n3 n4 n5 aldtick_ring
+xsquarer vdd 0 n5 square aldtick_squarer
+
+* Alternate start levels, so the ring starts without a kick
+.ic v(n1)={supply} v(n2)=0 v(n3)={supply} v(n4)=0 v(n5)={supply}
+
+* -----------------------------------------------------------------------------
+* Frequency at 2.4 V, 3.0 V and 3.6 V, ten periods after two
+* -----------------------------------------------------------------------------
+.control
+set num_threads=1
+
+alterparam supply=3.0
+reset
+tran 0.5n 1.6u
+meas tran start when v(n5)=1.5 rise=3
+meas tran stop  when v(n5)=1.5 rise=13
+let freq = 10 / (stop - start)
+set freq_nominal = "$&freq"
+
+alterparam supply=2.4
+reset
+tran 0.5n 1.6u
+meas tran start when v(n5)=1.2 rise=3
+meas tran stop  when v(n5)=1.2 rise=13
+let freq = 10 / (stop - start)
+set freq_low = "$&freq"
+
+alterparam supply=3.6
+reset
+tran 0.5n 1.6u
+meas tran start when v(n5)=1.8 rise=3
+meas tran stop  when v(n5)=1.8 rise=13
+let freq = 10 / (stop - start)
+set freq_high = "$&freq"
+
+let deviation_low  = abs($freq_low / $freq_nominal - 1) * 100
+let deviation_high = abs($freq_high / $freq_nominal - 1) * 100
+let deviation_pct  = deviation_low
+if deviation_high > deviation_low
+  let deviation_pct = deviation_high
+end
+let freq_mhz      = $freq_nominal / 1e6
+let freq_low_mhz  = $freq_low / 1e6
+let freq_high_mhz = $freq_high / 1e6
+print freq_low_mhz freq_high_mhz
+print deviation_pct freq_mhz
+.endc
+
+.end
