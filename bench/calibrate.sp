@@ -36,8 +36,10 @@ renable  en_source    en 1k
 * Calibration logic in Icarus
 * -----------------------------------------------------------------------------
 * The 32 MHz reference reaches nothing but the logic, whose input is digital,
-* so it enters the bridge through its source resistor without a buffer.
-vref      ref_source 0 pulse(0 {vdd_logic} 20n 0.3n 0.3n 15.325n 31.25n)
+* so it enters the bridge through its source resistor without a buffer. It is
+* a sine, as from a clipped-sine crystal oscillator: a pulse's breakpoints
+* every 15.6 ns pulled the simulated ring to exactly 16 MHz.
+vref      ref_source 0 sin({vdd_logic/2} {vdd_logic/2} 32meg 20n)
 rref      ref_source clk_ref 50
 cl_ref    clk_ref 0 5f
 
