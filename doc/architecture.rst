@@ -44,8 +44,8 @@ were made.
   and the source (12 um / 4 um, three fingers) drains the node directly. With
   the switch on top, the source's channel charge was taken from the node at
   every fall, which depends on vdd and grows with the source's gate area.
-* The load is the gate of a thick-oxide NMOS (2.6 um x 2.6 um, about 34 fF)
-  in place of a 40.6 fF cap_cmim. Its process spread is about 4 % against
+* The load is the gate of a thick-oxide NMOS (2.65 um x 2.6 um, about 35 fF,
+  sized after extraction) in place of a 40.6 fF cap_cmim. Its process spread is about 4 % against
   10 % for cap_cmim, and it is smallest at the slow corner, where it offsets
   part of the deeper trip point. Over the fall (vdd down to about 0.75 V
   below it) it stays in inversion and changes by less than 5 %.

@@ -358,3 +358,165 @@ convergence" in some runs (4 of 11 on the schematic run of commit
 56b7a43). It is printed when the stop condition interrupts the transient;
 ``resume`` continues from the last accepted point, and the lock time and
 final code of those runs agree with the others.
+
+15. Layout and extraction
+=========================
+
+The ring, its squarer, the trim DAC and the mirror are drawn by one Magic Tcl
+script each (``layout/``, ``make layout``), with the kit's device generators.
+Each drawn block is signed off on its own (``signoff/aldtick_ring.toml``,
+``aldtick_trim_dac.toml``, ``aldtick_mirror.toml``): DRC, LVS, extraction
+(capacitance only) and one block row simulated on the extracted netlist at
+tt, ss_cold and ff_hot. The runs of commit 45a2d6b gave the following
+figures.
+
+================  ================  ==========  ============================  ===========================
+block             size              wiring      block row                     tt / ss_cold / ff_hot
+================  ================  ==========  ============================  ===========================
+ring              177.8 x 26.4 um   258 fF      supply deviation, ideal bias  1.11 / 0.75 / 1.82 %
+squarer           11.8 x 12.2 um    11 fF       (in the ring's bench)
+trim DAC          32.9 x 128.5 um   775 fF      ratio error, codes 0/16/31    0.52 / 0.04 / 0.85 %
+mirror            48.4 x 149.5 um   944 fF      ratio error, codes 0/16/31    0.99 / 0.31 / 1.56 %
+================  ================  ==========  ============================  ===========================
+
+The ring's five stages are identical. They sit in the order 1 5 2 4 3, so
+that no ring connection spans more than two stage pitches, and the ring
+tracks are stacked 4 2 1 3 5 at a 2 um pitch, so that the longest parallel
+runs are not neighbours: each node carries 9.6 fF to 10.1 fF of wiring and
+no two ring nodes couple by more than 1.2 fF. The hold devices on n1, n2 and
+n4 are the one difference between stages. The vbn diode is split into two
+halves on either side of the sources. The DAC and the bank place their units
+in one common-centroid array with two dummies at each end; the inner nodes of
+each stacked leg are joined per leg, as in the schematic. The mirror's PMOS
+copies are one 14-finger column each, with a dummy at each end. The
+project's LU.b and wide-metal script (``make layout-rules``) finds no
+violation in any of the four cells.
+
+The squarer is drawn because the ring's block bench loads n5 with its next
+stage, and signoff fails a drawn block's row whose bench holds a cell with
+no layout. The DAC's bench loads itrim with a copy of the mirror's diode
+PMOS from vdd, so that itrim follows the corner's supply.
+
+The clock's benches (``signoff/aldtick.toml``) take the extracted ring and
+squarer. The DAC and the mirror stay schematic there: their extracted
+netlists hold every unit as its own device (668 and 653 device lines
+against 28 and 45), and ``signoff sim ... reach --corner tt`` with both
+extracted had not finished after its 3-minute bound, where the schematic
+run took 35 s. Their extracted wiring lies mainly on nbias and vx (about
+420 fF each), which adds about 6 % to the gate load on those nodes and slows
+only the settling after a code change. The nets between cells have no drawn
+top level and carry estimates in ``spice/aldtick.spice``: 10 fF on nbias,
+itrim, vbn, enhv and enb, 2 fF on n5 and on the squarer's output.
+
+Extraction slowed the ring by about 9 % against the schematic without wire
+estimates. The gate load was re-sized to centre the trim range, with the
+``reach`` bench (codes 0, 1 and 31 at fixed code):
+
+=====================================  ==================  ==================  ===========
+ring gate load, extracted parts        f(31), ss_cold      f(1), ff_hot        tt, f(0)
+=====================================  ==================  ==================  ===========
+2.6 x 2.6 um, ring only                17.107 MHz          15.865 MHz          12.393 MHz
+2.7 x 2.7 um, ring only                16.468 MHz          15.185 MHz          11.874 MHz
+2.7 x 2.6 um, ring only                16.797 MHz          15.520 MHz          12.131 MHz
+2.7 x 2.6 um, ring, squarer, wires     16.595 MHz          15.337 MHz          11.991 MHz
+2.65 x 2.6 um, ring, squarer, wires    16.745 MHz          15.501 MHz          12.117 MHz
+=====================================  ==================  ==================  ===========
+
+The last line is kept: f(31) at ss_cold is 3.0 % above the 16.25 MHz that
+the search needs and f(1) at ff_hot is 3.1 % below 16.0 MHz, so both ends
+meet the 3 % spare of the plan.
+
+Failures met while drawing:
+
+* The kit's guard-ring generator draws 0.3 um of tie diffusion, around which
+  Magic grows the thick-oxide layer to 0.84 um where no device is near,
+  against the 0.86 um of TGO.f. The tie diffusion is drawn 0.4 um wide and
+  the n-well 0.05 um wider, which also keeps NW.e1.
+* Magic exits with 0 when its script stops on a Tcl error, so a stale GDS
+  could pass. ``make layout`` deletes the GDS first and fails when none is
+  written.
+* Small via landing pads broke the minimum metal area (M2.d, M3.d); the pads
+  of via stacks are 0.38 um square.
+* A source strip of the hold PMOS ran through its gate contact and shorted
+  vdd to enhv, which LVS reported as two shorted ports.
+
+16. Pull of the simulated ring by the reference
+===============================================
+
+Four of the eleven calibrate runs of ``signoff run`` on 45a2d6b ended at
+16.0000 MHz, or within 0.006 %, where the code step is 1.8 %. The ring
+point of the ff_hot run (code 3, extracted ring) was run on its own with
+the calibrate deck's tolerances, 20 periods from 6.0 us and from 7.5 us:
+
+=========================================================  ===================
+reference in the deck (connected to nothing but a load)    frequency
+=========================================================  ===================
+none                                                       15.944 / 16.026 MHz
+pulse, 0.3 ns edges                                        16.000 / 16.000 MHz
+tanh-shaped edges, no breakpoints                          15.999 / 16.002 MHz
+sine                                                       16.024 / 16.025 MHz
+none, or sine, at 0.1 ns step and reltol 1e-4              15.975 / 15.974 MHz
+=========================================================  ===================
+
+The ring is not coupled to the reference, so the pull is numerical: the
+pulse's breakpoints fix the time grid to the reference, and the truncation
+error of each period locks the ring to half the reference frequency. Sharp
+edges without breakpoints, which also gather time points, gave 15.999 MHz
+and 16.002 MHz, so they appear to pull as well. The calibrate deck now
+drives the reference as a sine through its 50 ohm source. With it, the
+calibrate runs of 4ce99ad gave 15.93 MHz to 16.16 MHz at tt and its eight
+samples (errors 0.01 % to 1.01 %, none at 16.000 MHz), 16.046 MHz at
+ss_cold and 16.024 MHz at ff_hot (code 3, as the lone run with a sine). At the deck's
+tolerances a frequency figure still carries about 0.3 % of numerical error
+(16.024 MHz against 15.975 MHz above); tightening the tolerances for the
+measurement window after lock had no effect, and the whole run at 0.1 ns and
+reltol 1e-4 costs about ten times the CPU time.
+
+17. Range crossings and mismatch cross-check
+============================================
+
+``make crossings`` (22 minutes of wall time, 36 CPU minutes, on the state of
+commit 4ce99ad with the extracted ring and squarer) ran the startup,
+powerdown, stage and reach benches at five crossings of the range, and the
+reach bench with 8 mismatch samples at ss_cold and ff_hot. Its output is
+kept in ``build/design/crossings.txt``; the figures are shown in the
+following table.
+
+=============  ==========  ===========  ==========  ===========  ==========  ===========
+crossing       startup     powerdown    restart     f(0)         f(1)        f(31)
+                           edges
+=============  ==========  ===========  ==========  ===========  ==========  ===========
+ff, 85 C,      4.17 us     3            2.25 us     14.786 MHz   15.019 MHz  23.124 MHz
+2.4 V, bcs
+tt, 27 C,      4.26 us     3            3.14 us     10.882 MHz   11.059 MHz  17.593 MHz
+2.4 V, wcs
+tt, 27 C,      3.37 us     3            2.53 us     14.036 MHz   14.255 MHz  22.301 MHz
+3.6 V, bcs
+ss, 85 C,      4.22 us     4            3.36 us     10.582 MHz   10.754 MHz  17.121 MHz
+3.0 V, wcs
+ff, -40 C,     3.15 us     4            2.30 us     14.352 MHz   14.582 MHz  23.322 MHz
+3.0 V, bcs
+=============  ==========  ===========  ==========  ===========  ==========  ===========
+
+Every crossing starts within 5 us, stops within 5 edges and restarts within
+5 us, and has f(31) at least 16.25 MHz and f(1) at most 16.0 MHz, so no
+search rails there. The fastest f(1) of all points is 15.50 MHz (ff_hot)
+and the slowest f(31) 16.75 MHz (ss_cold).
+
+The 8 mismatch samples gave the following spread.
+
+=========  ============================  ============================  ============================
+corner     f(0)                          f(1)                          f(31)
+=========  ============================  ============================  ============================
+ss_cold    9.954 to 10.403 MHz, 1.6 %    10.123 to 10.578 MHz          16.324 to 16.951 MHz, 1.3 %
+ff_hot     14.989 to 15.425 MHz, 1.1 %   15.215 to 15.655 MHz          23.301 to 23.936 MHz, 1.0 %
+=========  ============================  ============================  ============================
+
+The percentages are sigma over the nominal value. Every sample has f(31) of
+at least 16.25 MHz and f(1) of at most 16.0 MHz, so each can calibrate, and
+the bar of 15.36 MHz and 16.64 MHz holds with room. The transient spread is
+larger than the DC row ``stage_sigma`` predicts (0.84 % at ss_cold and
+0.60 % at ff_hot): 8 samples give a sigma only to about a quarter of its
+value, but the difference at f(0) of ss_cold is larger than that, so a
+share that the DC bench does not see (the pull-up PMOS, the gate loads, or
+the squarer's threshold) is likely. It has not been traced yet.

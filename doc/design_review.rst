@@ -149,7 +149,10 @@ outside CI. The findings and their fixes are listed in the following table.
      - high
      - Budget by group (design notes, section 8); diodes moved into the
        cells of their copies and sized with their copies.
-     - row ``stage_sigma`` (30 seeds, three corners): present
+     - row ``stage_sigma`` (30 seeds, three corners): present. The
+       transient cross-check of ``make crossings`` (8 samples) shows 1.0 %
+       to 1.6 %, more than the row; the share it misses is not traced
+       (design notes, section 17).
    * - R3
      - The trim range misses the supply bench's points at both ends, and
        the trip point spread alone is worth about 9 codes.
@@ -230,7 +233,8 @@ and what was done are listed in the following table.
        ring node removes it.
      - medium
      - Ring wire estimate raised to 6 fF, range re-centred; the extracted
-       core replaces the estimate.
+       ring and squarer replace the estimate, and the range was centred
+       again on them (design notes, section 15).
      - rows ``trim_reach_slow``, ``supply_trim_reach_slow``: present
    * - V4
      - Devices beyond the model's range (L up to 10 um, W per finger 0.3
@@ -249,9 +253,10 @@ and what was done are listed in the following table.
      - Reference fed straight to the logic; code and en lines driven by
        bridges and resistors in place of standard cells.
      - medium
-     - The reference is a real edge through 50 ohm into the bridge, which
-       is the logic's input; the code and en lines keep a 1 kohm source
-       and their real load. Kept, for run time.
+     - The reference enters the bridge, which is the logic's input,
+       through 50 ohm; it is a sine since the pulse's breakpoints pulled the
+       simulated ring (section 4, E1). The code and en lines keep a 1 kohm
+       source and their real load. Kept, for run time.
      - ``calibrate``
    * - V7
      - rppd is used, but the specification names rsil and cap_cmim.
@@ -260,3 +265,47 @@ and what was done are listed in the following table.
        segment. cap_cmim remains in the enable delay; the ring load is a
        kit MOS gate, chosen for its spread.
      - design notes, section 7
+
+4. Findings while drawing and re-simulating
+===========================================
+
+The following cases were found while the core was drawn and the clock was
+simulated on the extracted ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - Four of eleven calibrate runs ended at 16.000 MHz within 0.006 %:
+       the breakpoints of the pulse reference locked the simulated ring to
+       half the reference frequency.
+     - high
+     - Sine reference; the remaining numerical error of about 0.3 % is
+       written beside the figures (design notes, section 16).
+     - ``calibrate``: present
+   * - E2
+     - Extraction slowed the ring by about 9 %, which moved the trim range
+       off centre.
+     - high
+     - Gate load re-sized to 2.65 um x 2.6 um on the extracted ring and
+       squarer with the wire estimates between cells.
+     - rows ``trim_reach_*``, ``supply_trim_reach_*``: present
+   * - E3
+     - The extracted DAC and mirror hold about 650 devices each, which made
+       a fixed-code run of the clock more than five times slower.
+     - medium
+     - The clock's benches keep those two cells schematic; their extracted
+       ratios are signed off in their own configurations.
+     - rows ``dac_ratio``, ``mirror_ratio``: present
+   * - E4
+     - The ring's block row fails while the squarer that loads n5 has no
+       layout.
+     - medium
+     - The squarer is drawn and signed off with the ring.
+     - ``signoff/aldtick_ring.toml``: present

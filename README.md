@@ -1,13 +1,19 @@
 # Aldtick
 
 Aldtick is a 16.0 MHz on-chip clock IP for IHP SG13G2. A five-stage ring
-oscillator with constant-current pull-downs runs from the 3.3 V-domain supply
-(2.4 V to 3.6 V, -40 C to 85 C). The current-limited fall delay and the
-PMOS-driven rise delay move in opposite directions with the supply, so the
-frequency stays nearly flat. A self-biased beta-multiplier reference feeds a
-5-bit trim DAC, and a successive-approximation search in 1.2 V sg13g2_stdcell
-logic sets the trim code against the 32 MHz crystal reference at every
-power-up. A squarer and a level shifter hand the clock to the logic.
+oscillator with current-source pull-downs runs from the 3.3 V-domain supply
+(2.4 V to 3.6 V, -40 C to 85 C). Each stage has a strong PMOS pull-up, so a
+node rises quickly and the next stage's fall starts as soon as its pull-up
+is off; the fall to the next stage's trip point, about 0.74 V below vdd, is
+set by the stage current and the MOS gate load and does not depend on vdd.
+Measured from an ideal bias current, the ring moves by at most 1.2 % over
+the supply range at every process corner, and the bias chain adds about 2 %
+through the output conductance of its PMOS copies (doc/design_notes.rst,
+section 7). A self-biased beta-multiplier reference feeds a 5-bit trim DAC
+and a complementary bank, which set the ring current in the ratio
+(85 + code) / (116 - code). A successive-approximation search in 1.2 V
+sg13g2_stdcell logic sets the code against the 32 MHz crystal reference at
+every power-up. A squarer and a level shifter hand the clock to the logic.
 
 ```
 make calibrate    # build everything, run the calibrate bench at typical, print the locked frequency
@@ -18,23 +24,25 @@ The project needs the sign-off command `signoff`, installed on the machine
 (`signoff help`). Only a run whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list
 (`signoff/pending`), and the design is then not signed off. It also needs
-ngspice with XSPICE and the Icarus `ivlng` shim, Icarus Verilog, xschem and
-the IHP SG13G2 PDK under `$PDK_ROOT`, as found on the machine image.
-`.ci/run` installs `make` and the Python packages in `requirements.txt`.
+ngspice with XSPICE and the Icarus `ivlng` shim, Icarus Verilog, xschem,
+Magic and the IHP SG13G2 PDK under `$PDK_ROOT`, as found on the machine
+image. `.ci/run` installs `make` and the Python packages in
+`requirements.txt` (numpy, scipy, pytest, klayout).
 
 ## 1. Block diagram
 
 ```
             vdd (2.4..3.6 V)                                    vdd_logic (1.2 V)
   en ---+---------------------------------------------------+
-        |                                                   |
+        |         enhv, enb (power-down, vdd levels)        |
    +----v-----+ nbias +-----------+ itrim +---------+ vbn  +-v------+  n5  +---------+ square +-------------+ clk_out
    | bias     |------>| trim_dac  |------>| mirror  |----->| ring   |----->| squarer |------->| level_      |--------->
-   | beta mul.|       | 65 + code |       | 96-code |      | 5 stage|      | 3.3 V   |        | shifter     |
-   | +startup |       | NMOS units|       | bank    |      | + cmim |      |         |        | 3.3 -> 1.2 V|
-   +----------+       +-----^-----+       +----^----+      +--------+      +---------+        +-------------+
-                            | code4..code0 (1.2 V levels)  |
-                      +-----+------------------------------+-------------------------------------------------+
+   | beta mul.|       | 85 + code |       | 116-code|      | 5 stage|      | 3.3 V   |        | shifter     |
+   | +startup |       | + diode   |       | bank    |      | MOS    |      |         |        | 3.3 -> 1.2 V|
+   +----------+       +-----^-----+       +----^----+      | load   |      +---------+        +-------------+
+                            |                  |           +--------+
+                            | code4..code0 (1.2 V levels)
+                      +-----+--------------------------------------------------------------------------------+
    clk_ref 32 MHz --->| aldtick_cal: SAR search, counts clk_osc over 128 clk_ref cycles (64 at 16 MHz)         |
    rst_n, en,    ---->| SystemVerilog, sg13g2_stdcell, vdd_logic             -> locked, err, railed             |
    cal_start          +------------------------------------------------------------------------------------------+
@@ -43,26 +51,32 @@ the IHP SG13G2 PDK under `$PDK_ROOT`, as found on the machine image.
 ## 2. Results
 
 Every locked row of the specification is listed in the following table, with
-its figure at each corner and the run that made it. All figures come from the
-schematic netlists with the kit's junction estimates and the wire estimates in
-the schematics. No layout exists yet.
+its figure at each corner. The ring and the squarer are simulated from their
+extracted layouts (capacitance only); the bias, trim DAC, mirror and level
+shifter from their schematics, with wire estimates on the nets between cells.
+signoff labels such a row "met on the schematic", because not every cell is
+extracted. The trim DAC and the mirror are signed off extracted in their own
+configurations (section 2.1).
 
-The figures below are from `signoff run signoff/aldtick.toml` on commit
-3963d62, on this 8-core machine. They are the run's `spec/values.csv`,
-rounded. The logic acts through d_cosim in every calibrate run.
+The calibrate rows come from `signoff sim signoff/aldtick.toml calibrate` at
+tt (nominal and 8 mismatch samples), ss_cold and ff_hot, on the state of
+commit 4ce99ad, with the sine reference. All other rows come from
+`signoff run signoff/aldtick.toml` on the state of commit 45a2d6b, whose other
+benches are unchanged since. Both ran on this 8-core machine; the figures
+are from the runs' `spec/values.csv`, rounded.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| freq_typical | at most 3 % | 0.72 % (code 18) | | | met |
-| freq_corners | at most 4 % | 0.72 % (code 18) | 0.61 % (code 30) | 0.41 % (code 1) | met |
-| freq_mismatch | at most 4 %, 8 samples at tt | worst 1.97 % (sample 5), codes 13 to 22 | | | met |
-| lock_time | at most 30 us | 23.58 us | 24.52 us | 23.08 us | met |
-| supply_current | at most 100 uA | 37.6 uA | | | met |
-| supply_deviation, -40 C | at most 5 % | 4.80 % (code 15) | 4.38 % (code 28) | 7.77 % (code 0, railed) | pending |
-| supply_deviation, 85 C | at most 5 % | 1.44 % (code 18) | 2.60 % (code 31, railed) | 5.08 % (code 3) | pending |
-| supply_deviation_stretch | at most 2.5 % (stretch) | as above | as above | as above | missed, gates nothing |
-| temperature_drift | at most 10 % | 4.83 % (code 17) | | | met |
-| startup | at most 5 us | 1.37 us | 1.73 us | 1.27 us | met |
+| freq_typical | at most 3 % | 0.42 % (code 17) | | | met |
+| freq_corners | at most 4 % | 0.42 % (code 17) | 0.29 % (code 28) | 0.15 % (code 3) | met |
+| freq_mismatch | at most 4 %, 8 samples at tt | worst 1.01 % (sample 3), codes 17 to 19 | | | met |
+| lock_time | at most 30 us | 25.18 us | 25.96 us | 24.83 us | met |
+| supply_current | at most 100 uA | 69.5 uA | | | met |
+| supply_deviation, -40 C | at most 5 % | 1.33 % | 1.15 % | 2.86 % | met |
+| supply_deviation, 85 C | at most 5 % | 2.02 % | 1.11 % | 2.97 % | met |
+| supply_deviation_stretch | at most 2.5 % (stretch) | as above | as above | as above | missed at ff, both ends; gates nothing |
+| temperature_drift | at most 10 % | 1.46 % | | | met |
+| startup | at most 5 us | 3.78 us | 4.30 us | 3.22 us | met |
 | model_agreement | at most 3 % | | | | pending, model not built |
 | trim_step | at most 2 % | | | | pending, model bench not built |
 | jitter_stretch | at most 30 ps (stretch) | | | | not measured, model not built |
@@ -70,59 +84,108 @@ rounded. The logic acts through d_cosim in every calibrate run.
 | logic_reset | 0 unknown outputs | | | | pending, test not built |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | pending, flow not built |
 
-The project adds three rows of its own. bias_current_floor holds the bias
-resistor voltage (branch current times R) at the end of the startup run above
-40 mV: 70.4 mV, 57.8 mV and 83.1 mV. trim_not_railed and trim_no_error hold
-the calibrate search off the ends of the code range and off err: both are 0
-at all three corners.
+The supply rows trim at 3.0 V at each temperature end and sweep the supply
+themselves. At the calibrate deck's time step and tolerances a frequency
+figure carries about 0.3 % of numerical error (design notes, section 16).
 
-The supply bench trims at 3.0 V at its own temperature, so its codes differ
-from the calibrate codes. The fast process at -40 C needs a code below 0, and
-ss at 85 C one above 31, so the trim range does not yet cover those crossings
-(design notes, section 4). The sweep at ff shows the frequency rising with
-the supply, and this is the open item for the corner work.
+The project's own rows, from the same runs, are listed in the following
+table.
+
+| row | what it holds | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| bias_current_floor | bias resistor voltage at the end of start-up | at least 40 mV | 59.4 mV | 47.0 mV | 70.7 mV |
+| trim_not_railed, trim_no_error | calibrate search ends inside the range, without err | 0 | 0 | 0 | 0 |
+| stage_sigma | frequency sigma before trim, DC bench, 30 seeds | at most 1 % | 0.70 % | 0.84 % | 0.60 % |
+| carry_step | largest step at the 7/8, 15/16, 23/24 carries, 8 seeds at tt | at most 2 % | 1.43 % to 1.60 % | | |
+| trim_reach_slow | f(31) | at least 16.25 MHz | 19.67 MHz | 16.75 MHz | 23.69 MHz |
+| trim_reach_fast | f(1) | at most 16.0 MHz | 12.31 MHz | 10.44 MHz | 15.50 MHz |
+| supply_trim_reach_slow | f(31) at 3.0 V, -40 C and 85 C | at least 16.25 MHz | 19.77 MHz | 16.98 MHz | 23.32 MHz |
+| supply_trim_reach_fast | f(1) at 3.0 V, -40 C and 85 C | at most 16.0 MHz | 12.59 MHz | 10.75 MHz | 15.04 MHz |
+| supply_trim_not_railed | supply bench's search ends inside the range | 0 | 0 | 0 | 0 |
+| powerdown_stop | clk_out rising edges after en falls | at most 5 | 3 | 4 | 4 |
+| powerdown_idle_current | mean vdd current with en low | at most 1 uA | 0.4 nA | 0.3 nA | 5.9 nA |
+| powerdown_restart | en rising to bias and ring settled | at most 5 us | 2.96 us | 3.36 us | 2.67 us |
+
+The two reach rows show the trim range's spare at its ends: f(31) at ss_cold
+is 3.0 % above the 16.25 MHz that the search needs, and f(1) at ff_hot is
+3.1 % below 16.0 MHz.
+
+### 2.1 Drawn blocks
+
+The ring with its squarer, the trim DAC and the mirror are drawn by Magic Tcl
+scripts in `layout/` and signed off each in its own configuration of kind
+analog: zero DRC errors in the kit's KLayout deck, an LVS match, and one
+block row on the extracted netlist at tt, ss_cold and ff_hot. The runs
+`signoff run signoff/BLOCK.toml` on the state of commit 45a2d6b gave
+SIGNOFF PASS for all three, with the following figures. The project's LU.b
+and wide-metal script (`make layout-rules`) finds no violation in any cell.
+
+| block | size | row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| ring and squarer | 177.8 x 26.4 um, 11.8 x 12.2 um | ring_supply, ring frequency change over 2.4 V to 3.6 V from a fixed bias | at most 2 % | 1.11 % | 0.75 % | 1.82 % |
+| trim DAC | 32.9 x 128.5 um | dac_ratio, itrim against (85 + code) / 48, codes 0, 16, 31 | at most 2 % | 0.52 % | 0.04 % | 0.85 % |
+| mirror | 48.4 x 149.5 um | mirror_ratio, vbn current against 34 / (116 - code), codes 0, 16, 31 | at most 2 % | 0.99 % | 0.31 % | 1.56 % |
+
+The DAC's configuration also holds the planted layout fault
+`tests/faults/dac_unit_wrong_bit.patch` (one unit of bit 4 drawn on the bit 3
+leg), which LVS catches. The layouts are shown in `doc/layout_*.png`
+(`make pngs`).
 
 ## 3. Ports
 
-The top level `spice/aldtick.spice` connects the leaf cells and has no
-devices of its own. Its ports and those of the cells are listed in the
-following table.
+The top level `spice/aldtick.spice` connects the leaf cells and holds the
+wire estimates of the nets between them. Its ports and those of the cells
+are listed in the following table.
 
 | cell | ports | note |
 |---|---|---|
 | aldtick | vdd vdd_logic vss en code4 code3 code2 code1 code0 clk_out | code bits as five scalar ports in place of the bus code[4:0] |
-| aldtick_bias | vdd vss en nbias | en at 1.2 V levels; vres is the resistor node probed by the startup bench |
-| aldtick_trim_dac | vss en nbias code4 code3 code2 code1 code0 itrim | en added: it gates the base leg, so every leg has a matching 1.2 V switch |
-| aldtick_mirror | vdd vdd_logic vss en itrim code4 code3 code2 code1 code0 vbn | vdd_logic, en and the code added: the bank legs are switched by the inverted code |
-| aldtick_ring | vdd vss vbn n1 n2 n3 n4 n5 | as planned |
-| aldtick_squarer | vdd vss in out | as planned |
-| aldtick_level_shifter | vdd_logic vss in out | as planned |
+| aldtick_bias | vdd vss en nbias enhv enb | en at 1.2 V levels; enhv and enb are its vdd-level copies for power-down |
+| aldtick_trim_dac | vss en nbias code4 code3 code2 code1 code0 itrim | holds the nbias diode; en gates the base leg |
+| aldtick_mirror | vdd vdd_logic vss en enhv enb itrim code4 code3 code2 code1 code0 vbn | the bank legs are switched by the inverted code |
+| aldtick_ring | vdd vss enhv enb vbn n1 n2 n3 n4 n5 | holds the vbn diode and the power-down hold devices |
+| aldtick_squarer | vdd vss in out | |
+| aldtick_level_shifter | vdd_logic vss in out | |
 | aldtick_cal | clk_ref rst_n en cal_start clk_osc code[4:0] locked err railed | SystemVerilog, run in ngspice through d_cosim |
 
 ## 4. Sign-off and run time
 
 `signoff/aldtick.toml` is a configuration of kind models. It includes
 `signoff/aldtick.limits.toml`, which is an exact copy of the locked limits,
-and holds the cells, benches and simulator options. `signoff/pending` lists
-every row that is not met and every part of the specification that is not
-built yet, each with its reason.
+and holds the cells, benches and simulator options. `signoff/aldtick_ring.toml`,
+`aldtick_trim_dac.toml` and `aldtick_mirror.toml` are the drawn blocks'
+configurations of kind analog. `make signoff` runs all four. `signoff/pending`
+lists every row that is not met and every part of the specification that is
+not built yet, each with its reason.
 
-The whole `signoff run` took 62 minutes of wall time and 343 CPU minutes
-on 8 cores (`time signoff run`, same run as the table). Most of it is the
-eleven calibrate runs. The calibrate run at ss_cold took 1755 s on one core,
-measured from its run folder (deck written to log closed), and the one at tt
-took 1020 s. A supply run (five trim points and the sweep) took 857 s to
-1988 s of CPU time, as printed at the end of each bench's command log. On a
-2-core machine the same run would take about three hours, more than CI allows.
-The wall time of `.ci/run` on a clean clone is given in section 4.1.
+The CPU time of each bench is given in the following table. For the clock's
+benches it is the sum over the bench's runs in `signoff run
+signoff/aldtick.toml` on the state of commit 45a2d6b (calibrate with the pulse reference of that commit),
+from each run folder's file times (deck written to last file closed), on this
+8-core machine with eight runs at a time. For the drawn blocks it is the user
+time of `signoff run signoff/BLOCK.toml -j 2`.
+
+| bench | runs | CPU time | longest run | bound |
+|---|---|---|---|---|
+| calibrate | 11 | 3984 s | 463 s | 15 min |
+| supply | 6 | 1337 s | 257 s | 10 min |
+| stage | 90 | 502 s | 8 s | 2 min |
+| powerdown | 3 | 367 s | 137 s | 6 min |
+| startup | 3 | 205 s | 79 s | 5 min |
+| reach | 3 | 159 s | 60 s | 3 min |
+| drift | 1 | 132 s | 132 s | 5 min |
+| carry | 8 | 17 s | 2 s | 2 min |
+| ring and squarer (DRC, LVS, extraction, ring bench) | 3 | 73 s | | |
+| trim DAC (with the planted fault) | 3 | 36 s | | |
+| mirror | 3 | 31 s | | |
+
+`signoff run signoff/aldtick.toml` on the state of commit 45a2d6b took 15.2
+minutes of wall time and 6644 CPU seconds (`/usr/bin/time`). The model, the
+logic bench and the flow are not built yet and have no time in the table.
 
 ### 4.1 CI run
 
-`.ci/run` was run on a fresh clone of commit 3967733, with an empty HOME
-and CI=true, on this 8-core machine. It took 51 minutes of wall time and 270
-CPU minutes (`time bash .ci/run`). The 21 pytest tests passed and `signoff
-run` ended with `SIGNOFF OPEN`: every failed item is on the pending list. Its
-figures are equal to those of section 2.
+`.ci/run` has not yet been run on a clean clone of this state.
 
 ## 5. Repository
 
@@ -130,9 +193,10 @@ figures are equal to those of section 2.
 |---|---|
 | xschem | leaf cells; `write_core.py` types out the three regular core sheets (trim DAC, mirror, ring) |
 | spice | hand-written top level |
+| layout | Magic Tcl scripts of the drawn cells, and the PNG writer |
 | rtl | calibration logic |
-| bench | calibrate and startup decks, supply and drift command benches, design benches for the topology choice |
-| aldtick | Python measurement code of the command benches |
-| tests | pytest tests of the measurement code |
-| signoff | configuration, locked limits and the pending list |
-| doc | design review record and design notes |
+| bench | the clock's decks and command benches; `blocks/` the drawn blocks' benches; `design/` design runs outside CI |
+| aldtick | Python measurement code of the command benches, and the LU.b and wide-metal script |
+| tests | pytest tests of the measurement code and the layout script; the planted layout fault |
+| signoff | configurations, locked limits and the pending list |
+| doc | architecture, design review record, design notes and layout plots |
