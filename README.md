@@ -58,12 +58,13 @@ signoff labels such a row "met on the schematic", because not every cell is
 extracted. The trim DAC and the mirror are signed off extracted in their own
 configurations (section 2.1).
 
-The calibrate rows come from `signoff sim signoff/aldtick.toml calibrate` at
-tt (nominal and 8 mismatch samples), ss_cold and ff_hot, on the state of
-commit 4ce99ad, with the sine reference. All other rows come from
-`signoff run signoff/aldtick.toml` on the state of commit 45a2d6b, whose other
-benches are unchanged since. Both ran on this 8-core machine; the figures
-are from the runs' `spec/values.csv`, rounded.
+All figures below come from `.ci/run` on a clean clone of commit 3c7dafe
+(section 4.1), which ran `signoff run` on each configuration in `signoff/`;
+they are the runs' `spec/values.csv` and `spec/table.md`, rounded. The
+earlier run `signoff run signoff/aldtick.toml` on the state of commit 45a2d6b
+gave the same figures for every row but the calibrate rows, and `signoff sim
+signoff/aldtick.toml calibrate` on commit 4ce99ad gave the same calibrate
+figures, on this 8-core machine.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -117,7 +118,8 @@ scripts in `layout/` and signed off each in its own configuration of kind
 analog: zero DRC errors in the kit's KLayout deck, an LVS match, and one
 block row on the extracted netlist at tt, ss_cold and ff_hot. The runs
 `signoff run signoff/BLOCK.toml` on the state of commit 45a2d6b gave
-SIGNOFF PASS for all three, with the following figures. The project's LU.b
+SIGNOFF PASS for all three, as did the CI run of section 4.1, with the
+following figures. The project's LU.b
 and wide-metal script (`make layout-rules`) finds no violation in any cell.
 
 | block | size | row | limit | tt | ss_cold | ff_hot |
@@ -159,33 +161,38 @@ lists every row that is not met and every part of the specification that is
 not built yet, each with its reason.
 
 The CPU time of each bench is given in the following table. For the clock's
-benches it is the sum over the bench's runs in `signoff run
-signoff/aldtick.toml` on the state of commit 45a2d6b (calibrate with the pulse reference of that commit),
+benches it is the sum over the bench's runs in the CI run of section 4.1,
 from each run folder's file times (deck written to last file closed), on this
 8-core machine with eight runs at a time. For the drawn blocks it is the user
-time of `signoff run signoff/BLOCK.toml -j 2`.
+time of `signoff run signoff/BLOCK.toml -j 2` on the state of commit
+45a2d6b.
 
 | bench | runs | CPU time | longest run | bound |
 |---|---|---|---|---|
-| calibrate | 11 | 3984 s | 463 s | 15 min |
-| supply | 6 | 1337 s | 257 s | 10 min |
-| stage | 90 | 502 s | 8 s | 2 min |
-| powerdown | 3 | 367 s | 137 s | 6 min |
-| startup | 3 | 205 s | 79 s | 5 min |
-| reach | 3 | 159 s | 60 s | 3 min |
-| drift | 1 | 132 s | 132 s | 5 min |
+| calibrate | 11 | 3115 s | 355 s | 15 min |
+| supply | 6 | 1359 s | 266 s | 10 min |
+| stage | 90 | 505 s | 8 s | 2 min |
+| powerdown | 3 | 370 s | 140 s | 6 min |
+| startup | 3 | 213 s | 83 s | 5 min |
+| reach | 3 | 161 s | 61 s | 3 min |
+| drift | 1 | 134 s | 134 s | 5 min |
 | carry | 8 | 17 s | 2 s | 2 min |
 | ring and squarer (DRC, LVS, extraction, ring bench) | 3 | 73 s | | |
 | trim DAC (with the planted fault) | 3 | 36 s | | |
 | mirror | 3 | 31 s | | |
 
-`signoff run signoff/aldtick.toml` on the state of commit 45a2d6b took 15.2
-minutes of wall time and 6644 CPU seconds (`/usr/bin/time`). The model, the
+The clock's benches sum to 5875 CPU seconds (98 minutes). The model, the
 logic bench and the flow are not built yet and have no time in the table.
 
 ### 4.1 CI run
 
-`.ci/run` has not yet been run on a clean clone of this state.
+`.ci/run` was run on a fresh clone of commit 3c7dafe, with an empty HOME
+and CI=true, on this otherwise idle 8-core machine. It took 14.5 minutes of
+wall time and 100.6 CPU minutes (`time bash .ci/run`, user and system). The
+60 pytest tests passed, the layout rule script found no violation, the three
+drawn blocks ended with `SIGNOFF PASS`, and `signoff run
+signoff/aldtick.toml` ended with `SIGNOFF OPEN`: every failed item is on the
+pending list.
 
 ## 5. Repository
 
