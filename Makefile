@@ -89,6 +89,7 @@ topology:
 	bash bench/design/run_topology.sh build/design
 
 supply-terms: all
+	$(SIGNOFF) extract signoff/aldtick_ring.toml
 	$(PYTHON) bench/design/supply_terms.py | tee build/design/supply_terms.txt
 
 CROSSINGS := ff_hot_low tt_wcs_low tt_bcs_high ss_hot ff_cold

@@ -520,3 +520,31 @@ larger than the DC row ``stage_sigma`` predicts (0.84 % at ss_cold and
 value, but the difference at f(0) of ss_cold is larger than that, so a
 share that the DC bench does not see (the pull-up PMOS, the gate loads, or
 the squarer's threshold) is likely. It has not been traced yet.
+
+18. Supply terms on the extracted ring
+======================================
+
+``make supply-terms`` now takes the ring and the squarer from ``signoff
+extract`` and reads the chain's current at the mirror's output PMOS. On the
+state after commit ca46223 (2 minutes of wall time, 7.4 CPU minutes) it gave
+the following figures, relative to 3.0 V, to be read against the schematic
+table of section 7.
+
+==========  ==================  ==================  ==================  ===========
+point       ring cell from an   chain current into  whole clock,        clock at
+            ideal 4.8 uA        the ring's diode    code 16             3.0 V
+==========  ==================  ==================  ==================  ===========
+tt, -40 C   +0.65 / -0.90 %     -2.02 / +1.95 %     -0.28 / +1.42 %     15.567 MHz
+tt, 85 C    -0.28 / -0.04 %     -1.49 / +1.45 %     -0.10 / +2.04 %     15.821 MHz
+ss, -40 C   -0.18 / -0.87 %     -2.04 / +1.94 %     -0.65 / +1.07 %     13.347 MHz
+ss, 85 C    -1.14 / -0.35 %     -1.50 / +1.44 %     -0.41 / +1.37 %     13.607 MHz
+ff, -40 C   +1.25 / -0.05 %     -1.99 / +1.96 %     +0.03 / +2.04 %     18.465 MHz
+ff, 85 C    +0.60 / +0.90 %     -1.48 / +1.45 %     -0.03 / +2.61 %     18.731 MHz
+==========  ==================  ==================  ==================  ===========
+
+The figures are for 2.4 V and 3.6 V. The extracted ring cell stays within
+1.3 % of its 3.0 V value at every point, and the clock's largest move at
+code 16 is +2.61 % at ff, 85 C. The supply bench, which trims at each point
+first, gives 2.97 % there (README, section 2); the stretch row's 2.5 % is
+missed by the rise from 3.0 V to 3.6 V at the fast corner, most of which the
+chain's PMOS copies add.

@@ -42,9 +42,13 @@ def header(process, passives, temp):
 
 
 def netlist():
-    """The xschem cells with their subcircuit lines, and the one standard cell the decks load with."""
+    """The xschem cells with their subcircuit lines, the drawn ones as extracted by
+    `signoff extract`, and the one standard cell the decks load with."""
     lines = []
     for path in sorted((ROOT / "build/xschem").glob("*.spice")):
+        extracted = ROOT / "build/extracted" / path.name
+        if extracted.exists():
+            path = extracted
         for line in path.read_text().splitlines():
             line = re.sub(r"^\*\*\.(subckt|ends)", r".\1", line)
             if line.strip() != ".end":
@@ -80,7 +84,8 @@ echo "RESULT $&result"
 
 
 def stage_deck(vdd):
-    """The current that the chain delivers into the ring's diode."""
+    """The current that the chain delivers into the ring's diode, read at the mirror's
+    output PMOS because the extracted ring's devices have no schematic names."""
     holds = "\n".join(f"vhold{node} xdut.n{node} 0 {vdd - 0.3}" for node in range(1, 6))
     return f"""
 vsupply vdd 0 {vdd}
@@ -91,7 +96,7 @@ xdut vdd vdd_logic 0 en code4 code3 code2 code1 code0 clk_out aldtick
 {holds}
 .control
 op
-let result = @n.xdut.xring.xmvbna.nsg13_hv_nmos[ids] * 1e6
+let result = abs(@n.xdut.xmirror.xmpo2.nsg13_hv_pmos[ids]) * 1e6
 echo "RESULT $&result"
 .endc
 """
