@@ -546,5 +546,6 @@ The figures are for 2.4 V and 3.6 V. The extracted ring cell stays within
 1.3 % of its 3.0 V value at every point, and the clock's largest move at
 code 16 is +2.61 % at ff, 85 C. The supply bench, which trims at each point
 first, gives 2.97 % there (README, section 2); the stretch row's 2.5 % is
-missed by the rise from 3.0 V to 3.6 V at the fast corner, most of which the
-chain's PMOS copies add.
+missed by the rise from 3.0 V to 3.6 V at the fast corner. Of the +2.61 %,
+the chain's current adds about 1.1 % (+1.45 % in current, at the exponent of
+0.78) and the ring cell 0.9 %; the rest was not split further.
