@@ -367,13 +367,13 @@ script each (``layout/``, ``make layout``), with the kit's device generators.
 Each drawn block is signed off on its own (``signoff/aldtick_ring.toml``,
 ``aldtick_trim_dac.toml``, ``aldtick_mirror.toml``): DRC, LVS, extraction
 (capacitance only) and one block row simulated on the extracted netlist at
-tt, ss_cold and ff_hot. The runs of commit 45a2d6b gave the following
-figures.
+tt, ss_cold and ff_hot. The CI run on a clean clone of commit 3c7dafe
+(README, section 4.1) gave the following figures.
 
 ================  ================  ==========  ============================  ===========================
 block             size              wiring      block row                     tt / ss_cold / ff_hot
 ================  ================  ==========  ============================  ===========================
-ring              177.8 x 26.4 um   258 fF      supply deviation, ideal bias  1.11 / 0.75 / 1.82 %
+ring              177.8 x 26.4 um   258 fF      supply deviation, ideal bias  1.15 / 0.75 / 1.82 %
 squarer           11.8 x 12.2 um    11 fF       (in the ring's bench)
 trim DAC          32.9 x 128.5 um   775 fF      ratio error, codes 0/16/31    0.52 / 0.04 / 0.85 %
 mirror            48.4 x 149.5 um   944 fF      ratio error, codes 0/16/31    0.99 / 0.31 / 1.56 %

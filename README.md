@@ -117,14 +117,13 @@ The ring with its squarer, the trim DAC and the mirror are drawn by Magic Tcl
 scripts in `layout/` and signed off each in its own configuration of kind
 analog: zero DRC errors in the kit's KLayout deck, an LVS match, and one
 block row on the extracted netlist at tt, ss_cold and ff_hot. The runs
-`signoff run signoff/BLOCK.toml` on the state of commit 45a2d6b gave
-SIGNOFF PASS for all three, as did the CI run of section 4.1, with the
-following figures. The project's LU.b
+`signoff run signoff/BLOCK.toml` gave SIGNOFF PASS for all three in the CI
+run of section 4.1, with the following figures. The project's LU.b
 and wide-metal script (`make layout-rules`) finds no violation in any cell.
 
 | block | size | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| ring and squarer | 177.8 x 26.4 um, 11.8 x 12.2 um | ring_supply, ring frequency change over 2.4 V to 3.6 V from a fixed bias | at most 2 % | 1.11 % | 0.75 % | 1.82 % |
+| ring and squarer | 177.8 x 26.4 um, 11.8 x 12.2 um | ring_supply, ring frequency change over 2.4 V to 3.6 V from a fixed bias | at most 2 % | 1.15 % | 0.75 % | 1.82 % |
 | trim DAC | 32.9 x 128.5 um | dac_ratio, itrim against (85 + code) / 48, codes 0, 16, 31 | at most 2 % | 0.52 % | 0.04 % | 0.85 % |
 | mirror | 48.4 x 149.5 um | mirror_ratio, vbn current against 34 / (116 - code), codes 0, 16, 31 | at most 2 % | 0.99 % | 0.31 % | 1.56 % |
 
