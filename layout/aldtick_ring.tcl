@@ -142,6 +142,24 @@ proc strip_x {l nf index} {
     return [expr {($index - $nf / 2.0) * [pitch $l]}]
 }
 
+# Even strips are drains, odd ones sources; each set is joined on metal 2
+proc strap_strips {x l nf y_drain y_source} {
+    set drains  {}
+    set sources {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set strip [expr {$x + [strip_x $l $nf $i]}]
+        if {$i % 2 == 0} {
+            lappend drains $strip
+            stack $strip $y_drain 1 2
+        } else {
+            lappend sources $strip
+            stack $strip $y_source 1 2
+        }
+    }
+    hwire m2 $y_drain  [lindex $drains 0]  [lindex $drains end]
+    hwire m2 $y_source [lindex $sources 0] [lindex $sources end]
+}
+
 proc half_width {l nf} {
     return [expr {$nf / 2.0 * [pitch $l] + 0.15}]
 }
@@ -231,20 +249,7 @@ for {set position 0} {$position < $stage_count} {incr position} {
 
     # Current source: drains to the output, sources to the switch
     place ${cell_name}_source $mid 0
-    set drains  {}
-    set sources {}
-    for {set i 0} {$i <= $source_nf} {incr i} {
-        set x [expr {$mid + [strip_x $source_l $source_nf $i]}]
-        if {$i % 2 == 0} {
-            lappend drains $x
-            stack $x $y_drain 1 2
-        } else {
-            lappend sources $x
-            stack $x $y_source 1 2
-        }
-    }
-    hwire m2 $y_drain  [lindex $drains 0]  [lindex $drains end]
-    hwire m2 $y_source [lindex $sources 0] [lindex $sources end]
+    strap_strips $mid $source_l $source_nf $y_drain $y_source
     stack $mid $y_vbn 1 4
 
     # Switch, its drain on the first source strip
@@ -429,20 +434,7 @@ foreach side {left right} {
         set outer_bar($side,$row) $bar
 
         # Drain and source straps
-        set drains {}
-        set sources {}
-        for {set i 0} {$i <= $nf} {incr i} {
-            set x [expr {$main_x + [strip_x $diode_l $nf $i]}]
-            if {$i % 2 == 0} {
-                lappend drains $x
-                stack $x [expr {$y + $y_drain}] 1 2
-            } else {
-                lappend sources $x
-                stack $x [expr {$y + $y_source}] 1 2
-            }
-        }
-        hwire m2 [expr {$y + $y_drain}]  [lindex $drains 0]  [lindex $drains end]
-        hwire m2 [expr {$y + $y_source}] [lindex $sources 0] [lindex $sources end]
+        strap_strips $main_x $diode_l $nf [expr {$y + $y_drain}] [expr {$y + $y_source}]
 
         # Inner end of the strips, common to every row of this half
         if {$side eq "left"} {
