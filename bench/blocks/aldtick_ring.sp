@@ -24,39 +24,32 @@ xsquarer vdd 0 n5 square aldtick_squarer
 .control
 set num_threads=1
 
-alterparam supply=3.0
-reset
-tran 0.5n 1.6u
-meas tran start when v(n5)=1.5 rise=3
-meas tran stop  when v(n5)=1.5 rise=13
-let freq = 10 / (stop - start)
-set freq_nominal = "$&freq"
+* Crossings at half of each supply; freqs holds 3.0 V, 2.4 V and 3.6 V in order
+let freqs = vector(3)
+let index = 0
+foreach level 3.0 2.4 3.6
+  alterparam supply=$level
+  reset
+  tran 0.5n 1.6u
+  let half = $level / 2
+  meas tran start when v(n5)=$&half rise=3
+  meas tran stop  when v(n5)=$&half rise=13
+  let freqs[index] = 10 / (stop - start)
+  let index = index + 1
+end
 
-alterparam supply=2.4
-reset
-tran 0.5n 1.6u
-meas tran start when v(n5)=1.2 rise=3
-meas tran stop  when v(n5)=1.2 rise=13
-let freq = 10 / (stop - start)
-set freq_low = "$&freq"
-
-alterparam supply=3.6
-reset
-tran 0.5n 1.6u
-meas tran start when v(n5)=1.8 rise=3
-meas tran stop  when v(n5)=1.8 rise=13
-let freq = 10 / (stop - start)
-set freq_high = "$&freq"
-
-let deviation_low  = abs($freq_low / $freq_nominal - 1) * 100
-let deviation_high = abs($freq_high / $freq_nominal - 1) * 100
+let freq_nominal = freqs[0]
+let freq_low     = freqs[1]
+let freq_high    = freqs[2]
+let deviation_low  = abs(freq_low / freq_nominal - 1) * 100
+let deviation_high = abs(freq_high / freq_nominal - 1) * 100
 let deviation_pct  = deviation_low
 if deviation_high > deviation_low
   let deviation_pct = deviation_high
 end
-let freq_mhz      = $freq_nominal / 1e6
-let freq_low_mhz  = $freq_low / 1e6
-let freq_high_mhz = $freq_high / 1e6
+let freq_mhz      = freq_nominal / 1e6
+let freq_low_mhz  = freq_low / 1e6
+let freq_high_mhz = freq_high / 1e6
 print freq_low_mhz freq_high_mhz
 print deviation_pct freq_mhz
 .endc
