@@ -367,7 +367,7 @@ script each (``layout/``, ``make layout``), with the kit's device generators.
 Each drawn block is signed off on its own (``signoff/aldtick_ring.toml``,
 ``aldtick_trim_dac.toml``, ``aldtick_mirror.toml``): DRC, LVS, extraction
 (capacitance only) and one block row simulated on the extracted netlist at
-tt, ss_cold and ff_hot. The CI run on a clean clone of commit 3c7dafe
+tt, ss_cold and ff_hot. The CI run on a clean clone of commit eab2acd
 (README, section 4.1) gave the following figures.
 
 ================  ================  ==========  ============================  ===========================
@@ -409,8 +409,12 @@ top level and carry estimates in ``spice/aldtick.spice``: 10 fF on nbias,
 itrim, vbn, enhv and enb, 2 fF on n5 and on the squarer's output.
 
 Extraction slowed the ring by about 9 % against the schematic without wire
-estimates. The gate load was re-sized to centre the trim range, with the
-``reach`` bench (codes 0, 1 and 31 at fixed code):
+estimates (``signoff sim ... reach --corner tt``: f(0) 13.620 MHz on the
+schematic, 12.393 MHz with the ring extracted). The gate load was re-sized
+to centre the trim range, with the ``reach`` bench (codes 0, 1 and 31 at
+fixed code), run with ``signoff sim`` at each corner on the working states
+that led to commit 45a2d6b; the "ring only" lines used a scratch
+configuration in which only the ring was extracted:
 
 =====================================  ==================  ==================  ===========
 ring gate load, extracted parts        f(31), ss_cold      f(1), ff_hot        tt, f(0)

@@ -58,7 +58,7 @@ signoff labels such a row "met on the schematic", because not every cell is
 extracted. The trim DAC and the mirror are signed off extracted in their own
 configurations (section 2.1).
 
-All figures below come from `.ci/run` on a clean clone of commit 3c7dafe
+All figures below come from `.ci/run` on a clean clone of commit eab2acd
 (section 4.1), which ran `signoff run` on each configuration in `signoff/`;
 they are the runs' `spec/values.csv` and `spec/table.md`, rounded. The
 earlier run `signoff run signoff/aldtick.toml` on the state of commit 45a2d6b
@@ -168,30 +168,32 @@ time of `signoff run signoff/BLOCK.toml -j 2` on the state of commit
 
 | bench | runs | CPU time | longest run | bound |
 |---|---|---|---|---|
-| calibrate | 11 | 3115 s | 355 s | 15 min |
-| supply | 6 | 1359 s | 266 s | 10 min |
-| stage | 90 | 505 s | 8 s | 2 min |
-| powerdown | 3 | 370 s | 140 s | 6 min |
-| startup | 3 | 213 s | 83 s | 5 min |
-| reach | 3 | 161 s | 61 s | 3 min |
-| drift | 1 | 134 s | 134 s | 5 min |
-| carry | 8 | 17 s | 2 s | 2 min |
+| calibrate | 11 | 3253 s | 371 s | 15 min |
+| supply | 6 | 1474 s | 284 s | 10 min |
+| stage | 90 | 579 s | 11 s | 2 min |
+| powerdown | 3 | 391 s | 147 s | 6 min |
+| startup | 3 | 230 s | 88 s | 5 min |
+| reach | 3 | 168 s | 63 s | 3 min |
+| drift | 1 | 144 s | 144 s | 5 min |
+| carry | 8 | 18 s | 2 s | 2 min |
 | ring and squarer (DRC, LVS, extraction, ring bench) | 3 | 73 s | | |
 | trim DAC (with the planted fault) | 3 | 36 s | | |
 | mirror | 3 | 31 s | | |
 
-The clock's benches sum to 5875 CPU seconds (98 minutes). The model, the
+The clock's benches sum to 6258 CPU seconds (104 minutes). The model, the
 logic bench and the flow are not built yet and have no time in the table.
 
 ### 4.1 CI run
 
-`.ci/run` was run on a fresh clone of commit 3c7dafe, with an empty HOME
-and CI=true, on this otherwise idle 8-core machine. It took 14.5 minutes of
-wall time and 100.6 CPU minutes (`time bash .ci/run`, user and system). The
-60 pytest tests passed, the layout rule script found no violation, the three
+`.ci/run` was run on a fresh clone of commit eab2acd, with an empty HOME
+and CI=true, on this 8-core machine. It took 15.4 minutes of wall time and
+107.1 CPU minutes (`/usr/bin/time`, user and system) and exited 0. The 60
+pytest tests passed, the layout rule script found no violation, the three
 drawn blocks ended with `SIGNOFF PASS`, and `signoff run
 signoff/aldtick.toml` ended with `SIGNOFF OPEN`: every failed item is on the
-pending list.
+pending list. An earlier clean-clone run of commit 3c7dafe gave the same
+figures, but for ring_supply in its fourth digit (section 2.1), in 14.5
+minutes and 100.6 CPU minutes.
 
 ## 5. Repository
 
