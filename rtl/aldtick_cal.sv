@@ -35,6 +35,12 @@ module aldtick_cal #(
     // above that, so a slow but countable ring still reaches the count checks.
     localparam logic [7:0] HANDBACK_TIMEOUT = 8'd32;
 
+    // clk_osc cycles without a clk_ref beat that mean a missing reference.
+    // A beat level lasts 8 reference cycles (250 ns). While clk_ref runs, two
+    // seen beats are at most 250 ns and one clk_osc cycle apart, which stays
+    // under 16 cycles for any ring between about 4 MHz and 55 MHz.
+    localparam logic [4:0] WATCH_CYCLES     = 5'd16;
+
     typedef enum logic [2:0] {
         IDLE,
         WARM,
@@ -64,6 +70,14 @@ module aldtick_cal #(
     logic       handback_toggle;
     logic       warm_osc;
 
+    logic       search_locked;
+    logic       search_err;
+    logic       search_railed;
+    logic       ref_lost;
+    logic       lost_seen;
+    logic       lost_rise;
+    logic [3:0] beat_count;
+
     // =========================================================================
     // clk_ref domain synchronisers
     // =========================================================================
@@ -92,6 +106,7 @@ module aldtick_cal #(
     logic [2:0] start_sync;
     logic [1:0] toggle_sync;
     logic [1:0] warm_sync;
+    logic [2:0] lost_sync;
 
     always_ff @(posedge clk_ref or negedge rst_ref_n)
         if (!rst_ref_n) begin
@@ -99,16 +114,22 @@ module aldtick_cal #(
             start_sync  <= '0;
             toggle_sync <= '0;
             warm_sync   <= '0;
+            lost_sync   <= '0;
+            beat_count  <= '0;
         end else begin
             en_sync     <= {en_sync[0], en};
             start_sync  <= {start_sync[1:0], cal_start};
             toggle_sync <= {toggle_sync[0], handback_toggle};
             warm_sync   <= {warm_sync[0], warm_osc};
+            lost_sync   <= {lost_sync[1:0], ref_lost};
+            beat_count  <= beat_count + 4'd1;
         end
 
     assign enabled    = en_sync[1];
     assign start_edge = start_sync[1] & ~start_sync[2];
     assign warm_seen  = warm_sync[1];
+    assign lost_seen  = lost_sync[1];
+    assign lost_rise  = lost_sync[1] & ~lost_sync[2];
 
     // Every gate fall flips parity and draws exactly one toggle from the
     // counter side, so held_count is current once the two agree.
@@ -155,6 +176,80 @@ module aldtick_cal #(
         end
 
     // =========================================================================
+    // clk_ref watchdog in the clk_osc domain
+    // =========================================================================
+
+    // With no clk_ref the rest of the logic stays in reset. The ring runs
+    // whenever en is high, so the watchdog runs on clk_osc. rst_n or en low
+    // resets it without a clock, and the release is synchronised to clk_osc.
+    // always_comb makes the reset fall at time zero, as for rst_ref_n.
+    logic       rst_watch_raw_n;
+    logic [1:0] watch_reset_sync;
+    logic       rst_watch_n;
+
+    always_comb rst_watch_raw_n = rst_n & en;
+
+    always_ff @(posedge clk_osc or negedge rst_watch_raw_n)
+        if (!rst_watch_raw_n) watch_reset_sync <= 2'b00;
+        else                  watch_reset_sync <= {watch_reset_sync[0], 1'b1};
+
+    assign rst_watch_n = watch_reset_sync[1];
+
+    // The watchdog is armed from a cal_start edge until the search is seen
+    // running, and while it runs. It is not armed after the search ends, so
+    // clk_ref may be gated off once locked or err is set. The beat toggles
+    // every 8 clk_ref cycles, and 16 clk_osc cycles without a change of the
+    // synchronised beat set ref_lost. ref_lost is held for the sequencer
+    // until the next cal_start edge, or until en or rst_n falls. The
+    // sequencer runs on clk_osc and cannot drop en, so its retry is the
+    // cal_start edge.
+    logic [2:0] beat_sync;
+    logic [2:0] start_watch_sync;
+    logic [1:0] run_sync;
+    logic       asked;
+    logic [4:0] watch;
+
+    always_ff @(posedge clk_osc or negedge rst_watch_n)
+        if (!rst_watch_n) begin
+            beat_sync        <= '0;
+            start_watch_sync <= '0;
+            run_sync         <= '0;
+            asked            <= 1'b0;
+            watch            <= '0;
+            ref_lost         <= 1'b0;
+        end else begin
+            beat_sync        <= {beat_sync[1:0], beat_count[3]};
+            start_watch_sync <= {start_watch_sync[1:0], cal_start};
+            run_sync         <= {run_sync[0], osc_run};
+
+            // New request
+            if (start_watch_sync[1] && !start_watch_sync[2]) begin
+                asked    <= 1'b1;
+                watch    <= '0;
+                ref_lost <= 1'b0;
+            end else begin
+                if (run_sync[1] || ref_lost)
+                    asked <= 1'b0;
+
+                if (!(asked || run_sync[1]) || beat_sync[2] != beat_sync[1])
+                    watch <= '0;
+                else if (watch != WATCH_CYCLES)
+                    watch <= watch + 5'd1;
+
+                if (watch == WATCH_CYCLES)
+                    ref_lost <= 1'b1;
+            end
+        end
+
+    // A lost reference shows as err at once and hides any lock. A pending
+    // request also hides the last lock, because with clk_ref gated the search
+    // side cannot clear it. The old lock still shows for up to three clk_osc
+    // cycles after a cal_start rise, while the edge is synchronised.
+    assign err    = search_err | ref_lost;
+    assign locked = search_locked & ~ref_lost & ~asked;
+    assign railed = search_railed & ~ref_lost & ~asked;
+
+    // =========================================================================
     // Search state machine
     // =========================================================================
 
@@ -173,19 +268,25 @@ module aldtick_cal #(
             osc_run       <= 1'b0;
             start_pending <= 1'b0;
             code          <= RESET_CODE;
-            locked        <= 1'b0;
-            err           <= 1'b0;
-            railed        <= 1'b0;
+            search_locked <= 1'b0;
+            search_err    <= 1'b0;
+            search_railed <= 1'b0;
         end else begin
             timer <= timer + 8'd1;
 
             // A cal_start edge is kept until en is high, because en and
-            // cal_start can rise in either order at the end of the ramp.
-            if (start_edge)
+            // cal_start can rise in either order at the end of the ramp. It is
+            // also kept while lost_seen is high, because a retry edge reaches
+            // here before the watchdog clears ref_lost. A request seen before
+            // or with the loss is dropped when lost_seen rises, so only a
+            // retry can start a search once ref_lost clears.
+            if (lost_rise)
+                start_pending <= 1'b0;
+            else if (start_edge)
                 start_pending <= 1'b1;
 
-            // Abort on disable or restart
-            if (state != IDLE && (!enabled || start_pending)) begin
+            // Abort on disable, restart or lost reference
+            if (state != IDLE && (!enabled || start_pending || lost_seen)) begin
                 state   <= IDLE;
                 gate    <= 1'b0;
                 osc_run <= 1'b0;
@@ -194,14 +295,14 @@ module aldtick_cal #(
                     IDLE: begin
                         parity <= 1'b0;
                         if (!enabled) begin
-                            locked <= 1'b0;
-                            err    <= 1'b0;
-                            railed <= 1'b0;
-                        end else if (start_pending) begin
+                            search_locked <= 1'b0;
+                            search_err    <= 1'b0;
+                            search_railed <= 1'b0;
+                        end else if (start_pending && !lost_seen) begin
                             start_pending <= 1'b0;
-                            locked        <= 1'b0;
-                            err           <= 1'b0;
-                            railed        <= 1'b0;
+                            search_locked <= 1'b0;
+                            search_err    <= 1'b0;
+                            search_railed <= 1'b0;
                             osc_run       <= 1'b1;
                             gate          <= 1'b1;
                             timer         <= '0;
@@ -219,10 +320,10 @@ module aldtick_cal #(
                             timer  <= '0;
                             state  <= SETTLE;
                         end else if (timer == WARM_TIMEOUT - 8'd1) begin
-                            err     <= 1'b1;
-                            gate    <= 1'b0;
-                            osc_run <= 1'b0;
-                            state   <= IDLE;
+                            search_err <= 1'b1;
+                            gate       <= 1'b0;
+                            osc_run    <= 1'b0;
+                            state      <= IDLE;
                         end
                     end
 
@@ -249,15 +350,15 @@ module aldtick_cal #(
                     HANDBACK: begin
                         if (handback_seen) begin
                             if (held_count < COUNT_FLOOR || held_count == COUNT_FULL) begin
-                                err     <= 1'b1;
-                                osc_run <= 1'b0;
-                                state   <= IDLE;
+                                search_err <= 1'b1;
+                                osc_run    <= 1'b0;
+                                state      <= IDLE;
                             end else if (trial[0]) begin
-                                code    <= decided;
-                                locked  <= 1'b1;
-                                railed  <= decided == 5'd0 || decided == 5'd31;
-                                osc_run <= 1'b0;
-                                state   <= IDLE;
+                                code          <= decided;
+                                search_locked <= 1'b1;
+                                search_railed <= decided == 5'd0 || decided == 5'd31;
+                                osc_run       <= 1'b0;
+                                state         <= IDLE;
                             end else begin
                                 code  <= decided | (trial >> 1);
                                 trial <= trial >> 1;
@@ -265,9 +366,9 @@ module aldtick_cal #(
                                 state <= SETTLE;
                             end
                         end else if (timer == HANDBACK_TIMEOUT - 8'd1) begin
-                            err     <= 1'b1;
-                            osc_run <= 1'b0;
-                            state   <= IDLE;
+                            search_err <= 1'b1;
+                            osc_run    <= 1'b0;
+                            state      <= IDLE;
                         end
                     end
 
