@@ -23,7 +23,8 @@ BLOCKS   := aldtick_ring aldtick_trim_dac aldtick_mirror
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM    := build/rtl/aldtick_cal.vvp
 
-.PHONY: all schematics netlists layout layout-rules pngs rtl calibrate startup topology supply-terms crossings test pytest signoff clean
+.PHONY: all schematics netlists layout layout-rules pngs rtl calibrate startup topology supply-terms crossings \
+        model-records plots test pytest signoff clean
 
 all: netlists layout rtl
 
@@ -103,6 +104,18 @@ crossings: all
 	done 2>&1 | tee build/design/crossings.txt
 	$(SIGNOFF) sim $(CONFIG) reach --corner ss_cold --samples 8 2>&1 | tee -a build/design/crossings.txt
 	$(SIGNOFF) sim $(CONFIG) reach --corner ff_hot --samples 8 2>&1 | tee -a build/design/crossings.txt
+
+# Model fits at three processes and temperatures, then the records drawn
+# from them (32-code linearity, calibrated error over a supply and
+# temperature grid). Both outputs are committed.
+MODEL_GRID := tt_cold tt_room tt_hot ss_cold ss_room ss_hot ff_cold ff_room ff_hot
+
+model-records: all
+	for corner in $(MODEL_GRID); do \
+	  $(SIGNOFF) sim bench/design/model_grid.toml model_fit --corner $$corner --out build/model_grid/$$corner || exit 1; \
+	done
+	$(PYTHON) -m aldtick.records parameters build/model_grid
+	$(PYTHON) -m aldtick.records records
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model.py
+# Model fit from block runs, checked on the whole clock
+# =============================================================================
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from aldtick import model, noise
+from aldtick.ringbench import Point, environment, run, simulate
+from aldtick.search import successive_approximation
+from aldtick.waveform import WaveformError, frequency, read_wrdata
+
+# -----------------------------------------------------------------------------
+# Points
+# -----------------------------------------------------------------------------
+FIT_CODES = (0, 4, 18, 27, 31)
+SUPPLIES = (2.4, 2.7, 3.0, 3.3, 3.6)
+RING_CODES = (0, 16, 31)
+RESET_CODE = 18
+CARRIES = (0, 7, 15, 23, 30)
+CHECK_CODES = tuple(sorted({8, 23, RESET_CODE, *CARRIES, *(c + 1 for c in CARRIES)}))
+
+STEP = 0.5e-9
+STOP = 1.6e-6
+SKIP = 2
+CYCLES = 10
+
+
+def ngspice(folder, name, text):
+    """Run one deck; any ngspice error raises."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode != 0 or failed:
+        raise WaveformError(f"ngspice failed on {path.name}: {failed[:1] or done.returncode}")
+
+
+def code_sources(vdd_logic):
+    lines = []
+    for bit in range(5):
+        lines += [f".param code{bit}=0",
+                  f"vcode{bit} code{bit}_source 0 {{code{bit} * {vdd_logic:g}}}",
+                  f"rcode{bit} code{bit}_source code{bit} 1k"]
+    return lines
+
+
+def set_code(code):
+    return [f"alterparam code{bit}={(code >> bit) & 1}" for bit in range(5)]
+
+
+# -----------------------------------------------------------------------------
+# Chain current against code and supply
+# -----------------------------------------------------------------------------
+def chain_currents(conditions, vdd):
+    """vbn current into the ring's diode, DC, at each fit code and supply, and
+    at every code at the corner's supply.
+
+    The ring's nodes are held low, because a free ring has only its metastable
+    point at DC, on which the operating point took minutes to converge."""
+    folder, vdd_logic = conditions["folder"], conditions["vdd_logic"]
+    lines = [
+        "* aldtick chain current against code and supply",
+        f'.include "{conditions["header"]}"',
+        f'.include "{conditions["netlist"]}"',
+        "vsupply vdd_source 0 3.0",
+        "rsupply vdd_source vdd 2",
+        f"vlogic vdd_logic 0 {vdd_logic:g}",
+        f"venable en_source 0 {vdd_logic:g}",
+        "renable en_source en 1k",
+        *code_sources(vdd_logic),
+        "xbias    vdd 0 en nbias enhv enb aldtick_bias",
+        "xdac     0 en nbias code4 code3 code2 code1 code0 itrim aldtick_trim_dac",
+        "xmirror  vdd vdd_logic 0 en enhv enb itrim code4 code3 code2 code1 code0 vbn_out aldtick_mirror",
+        "vmeter   vbn_out vbn 0",
+        "xring    vdd 0 enhv enb vbn n1 n2 n3 n4 n5 aldtick_ring",
+        *[f"vhold{stage} n{stage} 0 0" for stage in range(1, 6)],
+        ".control",
+        "set num_threads=1",
+    ]
+    for code in FIT_CODES:
+        lines += [*set_code(code), "reset",
+                  f"dc vsupply {SUPPLIES[0]} {SUPPLIES[-1]} 0.3",
+                  f"wrdata chain{code}.data i(vmeter)"]
+    for code in model.CODES:
+        lines += [*set_code(code), "reset",
+                  f"dc vsupply {vdd:g} {vdd:g} 0.1",
+                  f"wrdata every{code}.data i(vmeter)"]
+    lines += [".endc", ".end"]
+    ngspice(folder, "chain", "\n".join(lines) + "\n")
+
+    codes, vdds, currents = [], [], []
+    for code in FIT_CODES:
+        table = np.loadtxt(folder / f"chain{code}.data", ndmin=2)
+        if table.shape[0] != len(SUPPLIES):
+            raise WaveformError(f"chain{code}.data holds {table.shape[0]} points, not {len(SUPPLIES)}")
+        codes += [code] * len(SUPPLIES)
+        vdds += list(table[:, 0])
+        currents += list(table[:, 1])
+
+    every = []
+    for code in model.CODES:
+        table = np.loadtxt(folder / f"every{code}.data", ndmin=2)
+        if table.shape[0] != 1 or not table[0, 1] > 0:
+            raise WaveformError(f"every{code}.data holds no positive current")
+        every.append(table[0, 1])
+    return np.array(codes), np.array(vdds), np.array(currents), np.array(every)
+
+
+# -----------------------------------------------------------------------------
+# Ring from a fixed current against supply
+# -----------------------------------------------------------------------------
+def ring_periods(conditions, bias_currents):
+    """Ring, squarer and shifter fed by a fixed current into the vbn diode."""
+    folder, vdd_logic = conditions["folder"], conditions["vdd_logic"]
+    lines = [
+        "* aldtick ring from a fixed current against supply",
+        f'.include "{conditions["header"]}"',
+        f'.include "{conditions["netlist"]}"',
+        ".param supply=3.0 bias=3u",
+        "vsupply vdd_source 0 {supply}",
+        "rsupply vdd_source vdd 2",
+        f"vlogic vdd_logic 0 {vdd_logic:g}",
+        "ibias    vdd vbn {bias}",
+        "cvbn     vbn 0 10f",
+        "xring    vdd 0 vdd 0 vbn n1 n2 n3 n4 n5 aldtick_ring",
+        "xsquarer vdd 0 n5 square aldtick_squarer",
+        "cn5      n5 0 2f",
+        "xshifter vdd_logic 0 square clk_out aldtick_level_shifter",
+        "csquare  square 0 2f",
+        "xload    clk clk_out vdd_logic 0 sg13g2_buf_1",
+        ".ic v(n1)={supply} v(n2)=0 v(n3)={supply} v(n4)=0 v(n5)={supply}",
+        ".control",
+        "set num_threads=1",
+        "save n1",
+    ]
+    runs = []
+    for vdd in SUPPLIES:
+        for current in bias_currents:
+            index = len(runs)
+            runs.append((vdd, current))
+            lines += [f"alterparam supply={vdd:g}", f"alterparam bias={current:.6g}", "reset",
+                      f"tran {STEP:g} {STOP:g}", f"wrdata ring{index}.data n1"]
+    lines += [".endc", ".end"]
+    ngspice(folder, "ring", "\n".join(lines) + "\n")
+
+    currents, vdds, periods = [], [], []
+    for index, (vdd, current) in enumerate(runs):
+        waves = read_wrdata(folder / f"ring{index}.data", ("n1",))
+        time, node = waves["time"], waves["n1"]
+        first = frequency(time, node, vdd / 2, cycles=SKIP)
+        after = time[0] + SKIP / first
+        periods.append(1.0 / frequency(time, node, vdd / 2, after=after, cycles=CYCLES))
+        currents.append(current)
+        vdds.append(vdd)
+    return np.array(currents), np.array(vdds), np.array(periods)
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def fitted(conditions, vdd):
+    """Parameters fitted to the block runs, and the DC chain current of every code."""
+    codes, vdds, currents, every = chain_currents(conditions, vdd)
+    chain = model.fit_chain(codes, vdds, currents)
+    span = [(chain["dac_base_units"] + code) / (chain["bank_units"] - code) for code in RING_CODES]
+    bias_currents = [chain["chain_current_a"] * ratio for ratio in span]
+    ring = model.fit_ring(*ring_periods(conditions, bias_currents))
+    return model.Parameters(**chain, **ring), every
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--fit-only", action="store_true", help="block runs and fit, no whole-clock points")
+    arguments = parser.parse_args()
+
+    conditions = environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+
+    p, every = fitted(conditions, vdd)
+    for name, value in vars(p).items():
+        print(f"{name} = {value:.6g}")
+    table = model.frequency(model.CODES, vdd, p)
+    print(f"model_f0_mhz = {table[0] / 1e6:.6g}")
+    print(f"model_f31_mhz = {table[31] / 1e6:.6g}")
+    if arguments.fit_only:
+        return
+
+    measured = {}
+    for code in CHECK_CODES:
+        point = simulate(Point(code, vdd, temp), f"clock{code}")
+        measured[code] = point.frequency_mhz * 1e6
+        print(f"code {code:2d}: transistors {measured[code] / 1e6:.4f} MHz, "
+              f"model {table[code] / 1e6:.4f} MHz")
+
+    codes = sorted(measured)
+    agreement = model.largest_error_pct([table[c] for c in codes], [measured[c] for c in codes])
+    pairs = {low: (measured[low], measured[low + 1]) for low in CARRIES}
+    for low, (f_low, f_high) in pairs.items():
+        print(f"carry {low:2d}/{low + 1:2d}: step {(f_high / f_low - 1) * 100:.3f} %")
+    print(f"agreement_pct = {agreement:.4g}")
+    # Steps off the carries from the DC chain current of each code, so that a
+    # leg drawn a unit too large shows at its own code, not only at a carry
+    stepped = 1.0 / model.period_at_current(every, vdd, p)
+    print(f"largest step of the fitted table: {np.max(model.steps_pct(table)):.3f} %")
+    print(f"step_max_pct = {model.largest_step_pct(stepped, pairs):.4g}")
+    print(f"f0_mhz = {measured[0] / 1e6:.6g}")
+    print(f"f31_mhz = {measured[31] / 1e6:.6g}")
+    print(f"freset_mhz = {measured[RESET_CODE] / 1e6:.6g}")
+
+    # Jitter at the code that the search picks on the model's table
+    code, _ = successive_approximation(lambda trial: table[trial] / 1e6)
+    jitter = noise.estimate(conditions, code, vdd, temp, model.period(code, vdd, p), model.fall_delay(code, vdd, p))
+    print(f"jitter estimate from .noise at code {code}: stage {jitter['stage_ps']:.1f} ps, "
+          f"shared {jitter['shared_ps']:.1f} ps, switching point {jitter['trip_ps']:.1f} ps")
+    print(f"jitter_ps = {jitter['jitter_ps']:.4g}")
+
+
+if __name__ == "__main__":
+    run(main, "model")
