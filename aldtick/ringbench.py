@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .search import successive_approximation
-from .waveform import WaveformError, crossings, frequency, read_wrdata, transition_times
+from .waveform import WaveformError, crossings, frequency, high_share, read_wrdata, transition_times
 
 ROOT = Path(__file__).resolve().parent.parent
 STEP = 0.5e-9
@@ -29,6 +29,7 @@ class Point:
     frequency_mhz: float = 0.0
     rise_ns: float = 0.0
     fall_ns: float = 0.0
+    clk_high_pct: float = 0.0
 
     @property
     def fall_share(self):
@@ -116,6 +117,8 @@ def simulate(point, name):
 
     # clk_out must toggle too, or the point fails
     frequency(time, waves["clk"], conditions["vdd_logic"] / 2, after=after)
+    point.clk_high_pct = high_share(time, waves["clk"], conditions["vdd_logic"] / 2, after=after,
+                                    cycles=CYCLES) * 100
     data.unlink()
     return point
 

@@ -50,6 +50,23 @@ def frequency(time, value, level, after=0.0, cycles=None):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def high_share(time, value, level, after=0.0, cycles=None):
+    """Share of the period that value spends above level, over whole cycles
+    from the first rising crossing after a time."""
+    rises = crossings(time, value, level)
+    rises = rises[rises > after]
+    if cycles is not None:
+        rises = rises[:cycles + 1]
+    if len(rises) < 3:
+        raise WaveformError(f"only {len(rises)} rising edges through {level:g} after {after:g} s")
+    falls = crossings(time, value, level, rising=False)
+    index = np.searchsorted(falls, rises[:-1])
+    if np.any(index >= len(falls)) or np.any(falls[np.minimum(index, len(falls) - 1)] >= rises[1:]):
+        raise WaveformError("a cycle has no falling crossing between its rising ones")
+    high = falls[index] - rises[:-1]
+    return float(high.sum() / (rises[-1] - rises[0]))
+
+
 def transition_times(time, value, low, high, after=0.0):
     """Mean rise (low to high) and fall (high to low) times of a node.
 

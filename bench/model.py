@@ -6,6 +6,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,12 +23,28 @@ from aldtick.waveform import WaveformError, frequency, read_wrdata
 # -----------------------------------------------------------------------------
 # Points
 # -----------------------------------------------------------------------------
-FIT_CODES = (0, 4, 18, 27, 31)
+# The chain is fitted away from the whole-clock checks at 8, 23 and the
+# reset code, so that those three are held out of the fit
+FIT_CODES = (0, 4, 12, 20, 27, 31)
 SUPPLIES = (2.4, 2.7, 3.0, 3.3, 3.6)
 RING_CODES = (0, 16, 31)
-RESET_CODE = 18
+
+
+def reset_code():
+    """The code that the logic holds in reset, read from its parameter."""
+    rtl = Path(__file__).resolve().parent.parent / "rtl" / "aldtick_cal.sv"
+    found = re.findall(r"parameter\s+logic\s*\[4:0\]\s*RESET_CODE\s*=\s*5'd(\d+)", rtl.read_text())
+    if len(found) != 1:
+        raise SystemExit(f"model bench failed: {len(found)} RESET_CODE parameters in {rtl}")
+    return int(found[0])
+
+
+RESET_CODE = reset_code()
 CARRIES = (0, 7, 15, 23, 30)
-CHECK_CODES = tuple(sorted({8, 23, RESET_CODE, *CARRIES, *(c + 1 for c in CARRIES)}))
+HELD_OUT = (8, 23, RESET_CODE)
+CHECK_CODES = tuple(sorted({*HELD_OUT, *CARRIES, *(c + 1 for c in CARRIES)}))
+if set(HELD_OUT) & set(FIT_CODES):
+    raise SystemExit(f"model bench failed: codes {sorted(set(HELD_OUT) & set(FIT_CODES))} are in the fit")
 
 STEP = 0.5e-9
 STOP = 1.6e-6
@@ -199,12 +216,13 @@ def main():
     if arguments.fit_only:
         return
 
-    measured = {}
+    measured, high = {}, {}
     for code in CHECK_CODES:
         point = simulate(Point(code, vdd, temp), f"clock{code}")
         measured[code] = point.frequency_mhz * 1e6
+        high[code] = point.clk_high_pct
         print(f"code {code:2d}: transistors {measured[code] / 1e6:.4f} MHz, "
-              f"model {table[code] / 1e6:.4f} MHz")
+              f"model {table[code] / 1e6:.4f} MHz, clk_out high {high[code]:.1f} %")
 
     codes = sorted(measured)
     agreement = model.largest_error_pct([table[c] for c in codes], [measured[c] for c in codes])
@@ -220,6 +238,8 @@ def main():
     print(f"f0_mhz = {measured[0] / 1e6:.6g}")
     print(f"f31_mhz = {measured[31] / 1e6:.6g}")
     print(f"freset_mhz = {measured[RESET_CODE] / 1e6:.6g}")
+    print(f"clk_out high {min(high.values()):.1f} % to {max(high.values()):.1f} % over the checked codes")
+    print(f"clk_high_pct = {high[RESET_CODE]:.4g}")
 
     # Jitter at the code that the search picks on the model's table
     code, _ = successive_approximation(lambda trial: table[trial] / 1e6)

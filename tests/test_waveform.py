@@ -6,8 +6,8 @@
 import numpy as np
 import pytest
 
-from aldtick.waveform import (WaveformError, crossings, frequency, largest_deviation, period_settling_time,
-                              read_wrdata, settling_time, transition_times)
+from aldtick.waveform import (WaveformError, crossings, frequency, high_share, largest_deviation,
+                              period_settling_time, read_wrdata, settling_time, transition_times)
 
 
 def square(frequency_hz, duty=0.5, length=2e-6, step=0.1e-9, delay=0.0, high=3.0, edge=1e-9):
@@ -150,3 +150,34 @@ def test_period_settling_after_a_fast_start():
 def test_period_settling_needs_enough_periods():
     with pytest.raises(WaveformError):
         period_settling_time(np.arange(5) * 62.5e-9, 0.02)
+
+
+# -----------------------------------------------------------------------------
+# Duty cycle
+# -----------------------------------------------------------------------------
+def test_high_share_of_a_63_percent_clock():
+    time, value = square(16e6, duty=0.63)
+    assert high_share(time, value, 1.5, after=0.2e-6) == pytest.approx(0.63, abs=2e-3)
+
+
+def test_high_share_tells_high_from_low():
+    time, value = square(16e6, duty=0.3)
+    assert high_share(time, value, 1.5) == pytest.approx(0.3, abs=2e-3)
+    assert high_share(time, 3.0 - value, 1.5) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_high_share_counts_only_the_requested_cycles():
+    time, value = square(16e6, duty=0.4)
+    assert high_share(time, value, 1.5, cycles=3) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_high_share_of_a_flat_line_fails():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(WaveformError):
+        high_share(time, np.full_like(time, 3.0), 1.5)
+
+
+def test_high_share_after_the_last_edge_fails():
+    time, value = square(16e6, duty=0.5, length=1e-6)
+    with pytest.raises(WaveformError):
+        high_share(time, value, 1.5, after=0.9e-6)
