@@ -117,6 +117,13 @@ model-records: all
 	$(PYTHON) -m aldtick.records parameters build/model_grid
 	$(PYTHON) -m aldtick.records records
 
+# Datasheet curves from the bench folders of the last signoff run of the
+# clock and from the model. The PNG files are committed with their script.
+RUNS ?= build/signoff/aldtick/spec
+
+plots:
+	$(PYTHON) doc/plots.py --runs $(RUNS)
+
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------

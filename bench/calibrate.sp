@@ -66,7 +66,7 @@ cl_railed railed 0 5f
 * Run and figures
 * -----------------------------------------------------------------------------
 .control
-save clk_osc locked err railed code4 code3 code2 code1 code0 i(vsupply)
+save clk_osc locked err railed code4 code3 code2 code1 code0 vdd i(vsupply)
 
 * Run until lock, then 1.5 us more for 20 cycles of the trimmed clock
 stop when v(locked) > 0.5
@@ -98,6 +98,11 @@ let railed_flag = railed_level gt 0.5
 let err_flag = err_level gt 0.5
 
 print freq_mhz freq_error_pct lock_us idd_ua final_code railed_flag err_flag
+
+* Search waveform for the datasheet, on the 1 ns grid of the run
+linearize vdd code4 code3 code2 code1 code0 locked
+set wr_singlescale
+wrdata calibrate.data vdd code4 code3 code2 code1 code0 locked
 .endc
 
 .end
