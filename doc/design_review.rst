@@ -56,7 +56,7 @@ the review of the revised stage, chain and trim (``doc/architecture.rst``).
      - Near-exponential ratio DAC (see S1), reset code placed by frequency,
        railed output of the logic.
      - calibrate prints the final code and railed at every corner: present.
-       End frequencies f(0) and f(31) per corner: with the model bench
+       End frequencies f(0) and f(31) per corner: ``model``, present
    * - DR5
      - en and cal_start raised together: the first window closes before the
        ring runs, keeps the MSB and locks far too fast.
@@ -64,35 +64,37 @@ the review of the revised stage, chain and trim (``doc/architecture.rst``).
      - The search waits for 16 clk_osc edges; lock time is measured from en
        in exactly that sequence.
      - calibrate at every corner: present. Silent-oscillator case in the
-       logic bench: with the logic bench
+       logic bench: present
    * - DR6
      - A dead ring counts zero, keeps every bit and locks at code 31. A
        paused clk_ref lets a 7-bit counter wrap.
      - medium
      - Saturating 8-bit counter, err on a count below 32 or saturated,
        railed at code 0 or 31.
-     - logic bench cases (silent ring, paused reference, both ends): with
-       the logic bench. Planted start-up fault: with the faults
+     - logic bench cases (silent ring, reference paused 2 us and 8 us in
+       five states, both ends): present. Planted start-up fault
+       (injection gated by enb), which fails ``startup``: present
    * - DR7
      - The count read at the closing reference edge is up to three short
        and a changing bus can read as garbage.
      - medium
      - Count frozen in the clk_osc domain when the synchronised gate falls,
        handed back by a toggle through two flip-flops.
-     - asynchronous sweep of 15.9 to 16.8 MHz in the logic bench: with the
-       logic bench
+     - asynchronous sweep of 15.9 to 16.8 MHz at six reference phases in
+       the logic bench: present
    * - DR8
      - A synchronous reset with clk_ref stopped leaves the code unknown.
      - medium
      - Asynchronous reset of code, locked, err and railed, synchronised
        release.
-     - Icarus reset test with clk_ref held at 0: with the logic bench
+     - Icarus reset test with clk_ref held at 0: present
    * - DR9
      - A step judged on a smooth fit hides a bad major carry.
      - medium
      - The model bench simulates the pairs 0/1, 7/8, 15/16, 23/24 and 30/31
        on transistors.
-     - model bench and the planted 17-unit MSB leg: with the model
+     - model bench and the planted 17-unit MSB leg, which fails
+       ``trim_step``: present
    * - DR10
      - Whole-circuit runs make CI too long on two cores.
      - medium
@@ -108,7 +110,7 @@ the review of the revised stage, chain and trim (``doc/architecture.rst``).
        code), so every step is about the same fraction and the span is
        about 1.7.
      - calibrate at every corner prints the final code and railed: present.
-       End frequencies per corner: with the model bench
+       End frequencies per corner: ``model``, present
    * - S2
      - The startup row passes a bias stuck at zero current, because nbias
        already sits at its final value and the ring can swing without it.
@@ -197,6 +199,20 @@ outside CI. The findings and their fixes are listed in the following table.
      - Unit 0.3 um / 30 um at 100 nA (0.9 % sigma), nominal step at most
        1.8 %.
      - row ``carry_step`` (8 seeds): present
+   * - R9
+     - With no reference clock the logic stays in reset: err never rises,
+       locked stays low, and nothing tells the sequencer that calibration
+       did not happen.
+     - medium
+     - A watchdog in the clk_osc domain, armed by cal_start until the
+       search runs and while it runs, raises err after 16 clk_osc cycles
+       without a change of a beat that toggles every 8 clk_ref cycles. err
+       hides locked and railed, holds until the next cal_start, en or
+       rst_n, and a cal_start with the reference back starts a new search
+       (design notes, section 19).
+     - logic bench cases ``ref_absent``, ``ref_stops_mid_search``,
+       ``ref_gated_after_lock``, ``restart_ref_gated``, ``ref_late_retry``,
+       ``ref_stop_retry``: present
 
 3. Review of the revised stage, chain and trim
 ==============================================
