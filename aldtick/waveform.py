@@ -12,6 +12,10 @@ class WaveformError(ValueError):
     pass
 
 
+class NotSettled(WaveformError):
+    """A well-formed signal that does not settle within the run."""
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file: time, then one (time, value) pair per vector."""
     path = Path(path)
@@ -113,7 +117,7 @@ def settling_time(time, value, band, final_from):
     if len(outside) == 0:
         return float(time[0]), float(final)
     if outside[-1] + 1 >= len(time):
-        raise WaveformError("the signal is still outside its band at the end")
+        raise NotSettled("the signal is still outside its band at the end")
     return float(time[outside[-1] + 1]), float(final)
 
 
@@ -121,10 +125,10 @@ def period_settling_time(edges, band, tail=10):
     """Time of the edge after which every period lies within a relative band of the final period."""
     periods = np.diff(edges)
     if len(periods) < tail + 2:
-        raise WaveformError(f"only {len(periods)} periods, too few to judge settling")
+        raise NotSettled(f"only {len(periods)} periods, too few to judge settling")
     final = periods[-tail:].mean()
     outside = np.nonzero(np.abs(periods / final - 1) > band)[0]
     first = outside[-1] + 1 if len(outside) else 0
     if first > len(periods) - tail:
-        raise WaveformError("the period is still outside its band at the end")
+        raise NotSettled("the period is still outside its band at the end")
     return float(edges[first]), float(final)

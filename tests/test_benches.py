@@ -62,12 +62,41 @@ def test_startup_times_of_known_waves(tmp_path):
     assert result["freq_mhz"] == pytest.approx(16.0, rel=1e-3)
 
 
-def test_startup_fails_without_full_swing(tmp_path):
+def test_startup_without_full_swing_is_not_ready_within_the_run(tmp_path):
     time, vres, square, clk, vdd = startup_waves()
     write_wrdata(tmp_path / "startup.data", time, vres, 0.5 + 0.4 * square, clk, vdd)
     done = run("startup_post.py", tmp_path)
-    assert done.returncode != 0
-    assert "swings only" in done.stderr
+    assert done.returncode == 0, done.stderr
+    assert "swings only" in done.stdout
+    result = figures(done.stdout)
+    assert result["ring_us"] == pytest.approx(time[-1] * 1e6)
+    assert result["ready_us"] == pytest.approx(time[-1] * 1e6)
+    assert "freq_mhz" not in result
+
+
+def test_startup_of_a_ring_that_never_starts(tmp_path):
+    time, vres, square, clk, vdd = startup_waves(ring_start=9e-6)
+    write_wrdata(tmp_path / "startup.data", time, vres, square, clk, vdd)
+    done = run("startup_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "not ready within the 7.9995 us run" in done.stdout
+    result = figures(done.stdout)
+    assert result["bias_us"] == pytest.approx(1.5 + 0.2 * np.log(20), abs=0.01)
+    assert result["ready_us"] == pytest.approx(7.9995)
+
+
+def test_startup_of_a_bias_still_rising_at_the_end(tmp_path):
+    time, vres, square, clk, vdd = startup_waves()
+    rising = 0.06 * time / time[-1]
+    write_wrdata(tmp_path / "startup.data", time, rising, square, clk, vdd)
+    done = run("startup_post.py", tmp_path)
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["bias_us"] == pytest.approx(7.9995)
+    assert 2.95 <= result["ring_us"] <= 3.07
+    assert result["ready_us"] == pytest.approx(7.9995)
+    # the final value is the mean over the last microsecond
+    assert result["vres_mv"] == pytest.approx(60 * 7.5 / 7.9995, rel=1e-3)
 
 
 def test_startup_fails_on_missing_and_garbled_data(tmp_path):
