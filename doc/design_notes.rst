@@ -553,3 +553,159 @@ first, gives 2.97 % there (README, section 2); the stretch row's 2.5 % is
 missed by the rise from 3.0 V to 3.6 V at the fast corner. Of the +2.61 %,
 the chain's current adds about 1.1 % (+1.45 % in current, at the exponent of
 0.78) and the ring cell 0.9 %; the rest was not split further.
+
+19. Reference watchdog (review finding R9)
+==========================================
+
+The search logic runs on clk_ref and its reset is released by clk_ref, so
+with no reference it stays in reset: err never rises and nothing tells the
+sequencer that calibration did not happen. The IP now reports a missing
+reference as err. The ring runs whenever en is high, so the watchdog runs
+on clk_osc:
+
+* a 4-bit counter on clk_ref gives a beat that toggles every 8 reference
+  cycles (250 ns);
+* the watchdog is armed from a cal_start edge until the search is seen
+  running, and while it runs; it is not armed after the search ends, so
+  clk_ref may be gated off once locked or err is set;
+* 16 clk_osc cycles without a change of the synchronised beat set
+  ref_lost. While clk_ref runs, two seen beats are at most 250 ns and one
+  clk_osc cycle apart, which stays under 16 cycles for any ring between
+  about 4 MHz and 55 MHz;
+* ref_lost shows as err at once and hides locked and railed; it holds
+  until the next cal_start edge, or until en or rst_n falls. The search
+  drops a request that was seen before or with the loss, so only a retry
+  starts a search once the reference is back;
+* a pending cal_start also hides the last lock, because with clk_ref gated
+  the search side cannot clear it (review finding W4, section 5 of the
+  review record).
+
+The time from a missing reference to err is at most about 4.3 us from en
+at the reset code (3 us of ring start-up in the bench, then 16 cycles of a
+16 MHz ring and the synchronisers), and about 1.2 us from a reference that
+stops in the middle of a search. The logic bench prints both times
+(``ref_absent``, ``ref_stops_mid_search``).
+
+A reference that pauses for less than about 1 us in a count window is not
+seen: the window then lasts longer than 4 us and the count can clear a bit
+that it should keep, and the search locks without err at a wrong code.
+Pauses of 2 us and 8 us in five states of the search end with err (logic
+bench, ``ref_pause_*``). The datasheet asks for a reference without gaps
+during a search.
+
+20. Frequency model and its bench
+=================================
+
+``aldtick/model.py`` gives the period as five stages of a current-limited
+fall and a rise:
+
+    T = 5 (Q(V) / I(code, V) + t_rise(V)),
+    I = I_chain (B + code) / (M - code) (1 + k (V - 3 V)),
+    Q(V) = Q0 (1 + a (V - 3 V) + b (V - 3 V)^2),
+    t_rise(V) = t_r (V / 3 V)^(-e).
+
+The bench ``model`` fits I_chain, k, B and M to a DC run of the bias, DAC,
+mirror and the ring's diode at six codes and five supplies (the ring's
+nodes held low, because the free ring's only DC point is metastable and
+its operating point took minutes), and Q0, a, b, t_r and e to the ring
+with its squarer and level shifter, fed by an ideal current into vbn at
+the currents of codes 0, 16 and 31 and the same five supplies. The fitted
+B and M come out at 85.7 and 116.5 against the drawn 85 and 116 units.
+
+The whole clock is then simulated on transistors at the codes held out of
+the fit (8, 23 and the reset code 18) and at the carry pairs 0/1, 7/8,
+15/16, 23/24 and 30/31. On the state of commit 92b101b, whose fit still
+used code 18, ``signoff sim signoff/aldtick.toml model`` gave the following
+figures.
+
+=========  ===============  =============  ========  =========  =============
+corner     agreement (%)    largest step   f(0)      f(31)      f(18) (MHz)
+                            (%)            (MHz)     (MHz)
+=========  ===============  =============  ========  =========  =============
+tt         0.68             1.66           12.12     19.67      16.09
+ss_cold    0.42             1.72           10.26     16.75      13.68
+ff_hot     0.41             1.56           15.27     23.69      19.76
+=========  ===============  =============  ========  =========  =============
+
+The fit codes are now 0, 4, 12, 20, 27 and 31, so that no held-out code is
+in the fit; the datasheet quotes the CI run on that state.
+
+The step row takes the transistor pairs at the carries and, at the other
+26 steps, the ring equation fed by the DC chain current of each code, not
+the smooth fitted ratio: a leg drawn one unit too large then shows at its
+own code (review finding W8). With the planted 17-unit MSB leg the 15/16
+pair steps by 2.35 % at tt, against 1.55 % on the clean circuit, while the
+smooth fitted table's largest step is only 1.75 %; ``trim_step`` fails.
+
+The records that are too long for CI (``make model-records``) fit the model
+at tt, ss and ff at -40 C, 27 C and 85 C (3.0 V, 2.4 V to 3.6 V) and write
+``aldtick/model_parameters.toml`` and ``doc/model_records.rst``: the 32-code
+linearity, and the calibrated error over 2.4 V to 3.6 V with the search's
+rule (a bit cleared on a count above 64) at 16 window phases. The logic
+bench takes its ring table from the same parameters
+(``python3 -m aldtick.model table``).
+
+21. Jitter estimate
+===================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the jitter is an estimate from ``.noise`` at held operating
+points (``aldtick/noise.py``). The whole clock is held with n1 halfway down
+its fall, and three ``.noise`` runs give the noise of the stage current
+(with vbn free, then with vbn held at its own level, whose difference is
+the part shared by all stages through vbn and the bias) and, with n1 at
+stage 2's trip point, the input noise of the switching point. Each current
+noise is weighted by the window of the fall that it disturbs (a sinc^2
+weight) and integrated from 10 Hz to 1 GHz into a timing variance; the
+switching-point noise is turned into time by the node's slew, I / C. rsil and rppd make the full 4kT/R in ``.noise``
+(``bench/design/resistor_noise.sp``, ratio 0.9999 to 1.0001), and the runs
+use the sparse solver, because KLU refuses ``.noise``.
+
+At the code that the search picks on the model's table, the estimate was
+36.9 ps at tt (stage 23.9 ps, shared 27.0 ps, switching point 7.7 ps),
+34.4 ps at ss_cold and 39.9 ps at ff_hot (the model runs of section 20).
+The stretch row asks for 30 ps and is missed; it gates nothing. The shared
+part would fall with a larger vbn capacitance or a quieter bias, and the
+stage part with a larger swing charge at the same current. Neither was
+tried.
+
+22. Flow of the calibration logic
+=================================
+
+``bench/flow.py`` runs the kit's stock OpenROAD flow (``flow/config.mk``)
+on aldtick_cal with one core and prints the violations and the worst setup
+and hold slack from the flow's own reports, at the slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) libraries with a 5 % derate. clk_osc is constrained
+at 20 ns: the start-up overshoot gives 32.1 ns at the reset code at tt, and
+code 31 runs 1.22 times faster than code 18, so 26.4 ns; 20 ns leaves room
+for mismatch and the fast corner. The count hand-back is a max-delay of
+one clk_ref period from the held count, without a hold check, and every
+other crossing ends at a two-flop synchroniser. On the state of commit
+8424d6b a hand run gave 0 violations, 17.97 ns of setup slack and 0.10 ns
+of hold slack in 109 CPU seconds.
+
+23. Failures met in the model, logic and flow
+=============================================
+
+* The chain's DC run with the ring free took minutes to converge on the
+  ring's metastable point. The ring's nodes are held at 0 V by sources,
+  which leaves the vbn current unchanged.
+* The step row first took the smooth fitted table off the carries, which
+  hid a leg one unit too large at its own code (review finding W8). The
+  bench now feeds the DC chain current of every code through the ring
+  equation.
+* The bench case ``restart_ref_gated`` checked that err was clear at once
+  after the second cal_start, before the edge had passed the watchdog's
+  synchroniser, and counted a failure on correct logic. It now waits for
+  err to fall and bounds the wait to 6 clk_osc cycles, as for locked.
+* The calibration waveform of the datasheet is written by ``wrdata`` after
+  ``linearize``, which fills the grid up to the transient's stop time past
+  the point where the deck stopped after the lock; the plot cuts those
+  rows.
+* With the planted start-up fault the ring never started at tt and ss_cold,
+  and the startup post exited with an error, which a fault check counts as
+  no catch (the ff_hot run measured 7.48 us and failed). A bias or ring
+  that is not ready by the end of the 8 us run is a measured failure, so
+  the post now gives its time as the run's length, says so in its output,
+  and the row fails at all three corners. A garbled or missing waveform
+  still ends the post with an error.

@@ -325,3 +325,131 @@ simulated on the extracted ring.
      - medium
      - The squarer is drawn and signed off with the ring.
      - ``signoff/aldtick_ring.toml``: present
+
+5. Review of the model, the logic bench and the flow
+====================================================
+
+The plan for the model, the reference watchdog of R9, the logic bench and
+the flow was given with the specification to one reviewer who had no part
+in it. Its findings and what was done are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - W1
+     - The first count window could open before the ring has settled after
+       start-up.
+     - medium
+     - Not a new fault: the search waits for 32 clk_osc edges, at most 224
+       reference cycles, before its first window.
+     - ``calibrate`` at three corners, logic bench ``lock_time``: present
+   * - W2
+     - Once the watchdog set err, only en or rst_n cleared it, but the
+       sequencer runs on clk_osc and cannot drop en, so it had no retry.
+     - high
+     - A cal_start edge clears the watchdog's err; a request seen before or
+       with the loss is dropped, so only the retry starts a search.
+     - logic bench ``restart_ref_gated``, ``ref_late_retry``,
+       ``ref_stop_retry``: present
+   * - W3
+     - The watchdog could be disarmed between two bits of a search.
+     - low
+     - Not a fault: osc_run stays high from the start of a search to its
+       end, and the watchdog is armed while it is seen high.
+     - logic bench ``ref_stops_mid_search``: present
+   * - W4
+     - With clk_ref gated after a lock, a new cal_start left the old lock
+       showing, because only the clk_ref side could clear it.
+     - high
+     - locked and railed are hidden from the cal_start edge in the clk_osc
+       domain until the new search is seen running.
+     - logic bench ``ref_gated_after_lock``, ``restart_ref_gated``:
+       present
+   * - W5
+     - The cal_start edge taken into clk_osc could be lost or doubled.
+     - low
+     - Not a fault: it passes three flip-flops and the edge is taken
+       between the second and the third.
+     - logic bench restart and order cases: present
+   * - W6
+     - The time from a missing reference to err was not bounded.
+     - medium
+     - Bounded at about 7.2 us from en: 5 us of start-up and 22 clk_osc
+       cycles of a 10 MHz ring (watch time and synchronisers).
+     - logic bench ``ref_absent`` prints the time against its bound;
+       datasheet, section 6
+   * - W7
+     - The 17-unit MSB fault moves the frequency step only by the fall's
+       share of the period, so it would be missed if the rise dominated.
+     - medium
+     - The fall share is about 0.88 at tt; the fault steps the 15/16 pair
+       by 2.35 % against 1.55 % clean at tt. The [[fault]] entry reruns
+       the row at the three corners.
+     - fault entry on ``trim_step``: present
+   * - W8
+     - The step row took the smooth fitted table off the carries, which
+       cannot show a leg drawn a unit too large away from a carry.
+     - medium
+     - The steps off the carries come from the DC chain current of every
+       code fed through the ring equation.
+     - ``model``: present
+   * - W9
+     - The ring fit uses an ideal current into vbn, which is not how the
+       ring is fed in the clock.
+     - low
+     - Kept, because it separates the ring from the chain. The ring deck
+       uses the same extracted netlist, and the error it leaves is bounded
+       by the whole-clock agreement.
+     - row ``model_agreement``: present
+   * - W10
+     - The ring-from-current deck could start at the ring's metastable DC
+       point.
+     - low
+     - Not a fault: the deck sets the ring nodes by .ic.
+     - ``model``: present
+   * - W11
+     - The plan's text described the jitter's window weighting in a way
+       that the implementation does not follow.
+     - low
+     - The implementation weights each noise by sinc^2 of its fall window
+       (design notes, section 21); the plan text was wrong.
+     - ``tests/test_noise.py``: present
+   * - W12
+     - The model bench's CPU time was not budgeted.
+     - medium
+     - About 4 CPU minutes per corner, measured, and its fault reruns it
+       at three corners; listed in the README.
+     - README, section 4: present
+   * - W13
+     - The flow left the watchdog's paths from the ports into clk_osc and
+       from clk_osc to the outputs without a constraint.
+     - medium
+     - Max-delay of the port budget plus the crossing bound on both,
+       without hold checks.
+     - ``flow``: present
+
+The following case was found while the logic bench was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - A reference pause shorter than about 1 us inside a count window is
+       not seen by the watchdog, and the longer window can clear a bit that
+       should be kept, so the search locks at a wrong code without err.
+     - medium
+     - Open. The datasheet asks for a reference without gaps during a
+       search (section 9). Pauses of 2 us and 8 us end with err.
+     - logic bench ``ref_pause_*`` (2 us and 8 us only)
