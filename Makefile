@@ -121,7 +121,7 @@ model-records: all
 # clock and from the model. The PNG files are committed with their script.
 RUNS ?= build/signoff/aldtick/spec
 
-plots:
+plots: pngs
 	$(PYTHON) doc/plots.py --runs $(RUNS)
 
 # -----------------------------------------------------------------------------

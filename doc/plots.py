@@ -94,7 +94,7 @@ def plot_code(runs):
     axes.axhline(16.0, color="0.5", linewidth=0.8)
     axes.set_xlabel("code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title("Model fitted to block runs, and the whole clock (model bench)", fontsize=9)
+    axes.set_title("At each corner's supply: model fitted to block runs, and the whole clock", fontsize=8)
     axes.legend(fontsize=6)
     save(figure, "plot_code.png")
 
@@ -103,21 +103,24 @@ def plot_code(runs):
 # Frequency against temperature after a 27 C trim
 # -----------------------------------------------------------------------------
 def plot_temperature(runs):
-    figure, axes = plt.subplots(figsize=SIZE)
-    sets = model.load()
-    room = model.at_temperature(sets, "tt", 27.0)
-    code = records.calibrated_code(model.frequency(model.CODES, 3.0, room), 0.0)
-    temps = np.linspace(-40, 85, 26)
-    mhz = [model.frequency(code, 3.0, model.at_temperature(sets, "tt", t)) / 1e6 for t in temps]
-    axes.plot(temps, mhz, label=f"model, tt, code {code}")
-
     text = log_of(runs, "drift", "tt")
     found = {name: float(value) for name, value in re.findall(r"^(freq_mhz_\w+) = ([0-9.]+)", text, re.M)}
     if set(found) != {"freq_mhz_m40", "freq_mhz_27", "freq_mhz_85"}:
         raise MissingRun("drift output lacks a temperature")
     trimmed = re.search(r"^code = (\d+)", text, re.M)
+    if not trimmed:
+        raise MissingRun("drift output lacks the trimmed code")
+    code = int(trimmed.group(1))
+
+    # The model at the code that the drift bench trimmed to, linear in
+    # temperature between its fits at -40 C, 27 C and 85 C
+    figure, axes = plt.subplots(figsize=SIZE)
+    sets = model.load()
+    temps = np.linspace(-40, 85, 26)
+    mhz = [model.frequency(code, 3.0, model.at_temperature(sets, "tt", t)) / 1e6 for t in temps]
+    axes.plot(temps, mhz, label=f"model, tt, code {code}")
     axes.plot([-40, 27, 85], [found["freq_mhz_m40"], found["freq_mhz_27"], found["freq_mhz_85"]], "o",
-              label=f"transistors, tt, code {trimmed.group(1) if trimmed else '?'} (drift bench)")
+              label=f"transistors, tt, code {code} (drift bench)")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("frequency (MHz)")
     axes.set_title("Trimmed at 27 C and 3.0 V", fontsize=9)

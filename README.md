@@ -25,9 +25,12 @@ The project needs the sign-off command `signoff`, installed on the machine
 `SIGNOFF OPEN` means that everything that failed is on the pending list
 (`signoff/pending`), and the design is then not signed off. It also needs
 ngspice with XSPICE and the Icarus `ivlng` shim, Icarus Verilog, xschem,
-Magic and the IHP SG13G2 PDK under `$PDK_ROOT`, as found on the machine
-image. `.ci/run` installs `make` and the Python packages in
-`requirements.txt` (numpy, scipy, pytest, klayout).
+Magic, KLayout, Yosys, OpenROAD with the OpenROAD flow scripts in
+`$FLOW_HOME` and the IHP SG13G2 PDK under `$PDK_ROOT`, as found on the
+machine image. `.ci/run` installs `make` and the Python packages in
+`requirements.txt` (numpy, scipy, pytest, klayout, matplotlib).
+
+The datasheet is `doc/datasheet.rst`.
 
 ## 1. Block diagram
 
@@ -78,12 +81,14 @@ figures, on this 8-core machine.
 | supply_deviation_stretch | at most 2.5 % (stretch) | as above | as above | as above | missed at ff, both ends; gates nothing |
 | temperature_drift | at most 10 % | 1.46 % | | | met |
 | startup | at most 5 us | 3.78 us | 4.30 us | 3.22 us | met |
-| model_agreement | at most 3 % | | | | pending, model not built |
-| trim_step | at most 2 % | | | | pending, model bench not built |
-| jitter_stretch | at most 30 ps (stretch) | | | | not measured, model not built |
-| logic_bench | 0 failures | | | | pending, bench not built |
-| logic_reset | 0 unknown outputs | | | | pending, test not built |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns | | | | pending, flow not built |
+| model_agreement | at most 3 % | 0.69 % | 0.42 % | 0.41 % | met, model against transistors |
+| trim_step | at most 2 % | 1.66 % | 1.72 % | 1.56 % | met, transistor pairs at the carries, model elsewhere |
+| jitter_stretch | at most 30 ps (stretch) | 36.9 ps | 34.4 ps | 39.9 ps | missed at every corner; an estimate from .noise; gates nothing |
+| logic_bench | 0 failures | 0 | | | met, RTL in Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | met, RTL in Icarus |
+| flow_violations | 0 | 0 | | | met, stock OpenROAD flow |
+| flow_setup_slack | at least 0 ns | 17.97 ns | | | met, worst of slow and fast, 5 % derate |
+| flow_hold_slack | at least 0 ns | 0.10 ns | | | met, worst of slow and fast, 5 % derate |
 
 The supply rows trim at 3.0 V at each temperature end and sweep the supply
 themselves. At the calibrate deck's time step and tolerances a frequency
@@ -202,9 +207,10 @@ minutes and 100.6 CPU minutes.
 | xschem | leaf cells; `write_core.py` types out the three regular core sheets (trim DAC, mirror, ring) |
 | spice | hand-written top level |
 | layout | Magic Tcl scripts of the drawn cells, and the PNG writer |
-| rtl | calibration logic |
+| rtl | calibration logic; `tb/` its self-checking bench and reset test |
+| flow | stock OpenROAD flow settings and constraints of the calibration logic |
 | bench | the clock's decks and command benches; `blocks/` the drawn blocks' benches; `design/` design runs outside CI |
-| aldtick | Python measurement code of the command benches, and the LU.b and wide-metal script |
-| tests | pytest tests of the measurement code and the layout script; the planted layout fault |
+| aldtick | the frequency model and its fitted parameters, the jitter estimate, the measurement code of the command benches, and the LU.b and wide-metal script |
+| tests | pytest tests of the model, the measurement code and the layout script; `faults/` the planted faults |
 | signoff | configurations, locked limits and the pending list |
-| doc | architecture, design review record, design notes and layout plots |
+| doc | datasheet and its plots (`plots.py`), model records, architecture, design review record and design notes |
