@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ringbench import ROOT
+from .ringbench import clock_lines
 from .waveform import WaveformError
 
 STAGES            = 5
@@ -214,28 +214,9 @@ def deck(conditions, code, vdd, temp, name):
     node's capacitance (from its current at 1 MHz) and the current's noise.
     Next vbn is held at its own level for the stage's own part. Last, n1 is
     set to the trip point with n2 free for stage 2's input noise."""
-    vdd_logic = conditions["vdd_logic"]
-    bits = [(code >> bit) & 1 for bit in range(5)]
     band = f"dec {POINTS_PER_DECADE} {LOWEST:g} {HIGHEST:g} 1"
-    lines = [
-        f"* aldtick noise, code {code}, {vdd:g} V",
-        f'.include "{conditions["header"]}"',
-        f'.include "{conditions["netlist"]}"',
-        f'.include "{ROOT / "spice" / "aldtick.spice"}"',
-        *([f".temp {temp:g}"] if temp is not None else []),
-        ".option sparse",
-        f"vsupply vdd_source 0 {vdd:g}",
-        "rsupply vdd_source vdd 2",
-        f"vlogic logic_source 0 {vdd_logic:g}",
-        "rlogic logic_source vdd_logic 1",
-        "xdut vdd vdd_logic 0 en code4 code3 code2 code1 code0 clk_out aldtick",
-        "xload clk clk_out vdd_logic 0 sg13g2_buf_1",
-        f"venable en_source 0 {vdd_logic:g}",
-        "renable en_source en 1k",
-    ]
-    for bit, level in enumerate(bits):
-        lines += [f"vcode{bit} code{bit}_source 0 {level * vdd_logic:g}",
-                  f"rcode{bit} code{bit}_source code{bit} 1k"]
+    lines = clock_lines(f"aldtick noise, code {code}, {vdd:g} V", conditions["header"], conditions["netlist"],
+                        code, vdd, temp, conditions["vdd_logic"], options=[".option sparse"])
     lines += [
         f"vhold1 xdut.n1 0 dc {vdd:g} ac 1",
         "hsense sense 0 vhold1 1",

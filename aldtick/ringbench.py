@@ -49,20 +49,16 @@ def environment():
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
 
 
-def deck(point, header, netlist, vdd_logic, data):
-    """A fixed-code point that starts from its operating point.
-
-    The ring nodes are set by .ic, without uic, so the bias chain starts at its
-    DC solution and the ring leaves the metastable point at once."""
-    bits = [(point.code >> bit) & 1 for bit in range(5)]
-    high = f"{point.vdd:g}"
+def clock_lines(title, header, netlist, code, vdd, temp, vdd_logic, options=()):
+    """The whole clock at a fixed code, enabled, with its sources and load."""
     lines = [
-        f"* aldtick ring point, code {point.code}, {point.vdd:g} V",
+        f"* {title}",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "aldtick.spice"}"',
-        *([f".temp {point.temp:g}"] if point.temp is not None else []),
-        f"vsupply vdd_source 0 {point.vdd:g}",
+        *([f".temp {temp:g}"] if temp is not None else []),
+        *options,
+        f"vsupply vdd_source 0 {vdd:g}",
         "rsupply vdd_source vdd 2",
         f"vlogic logic_source 0 {vdd_logic:g}",
         "rlogic logic_source vdd_logic 1",
@@ -71,9 +67,21 @@ def deck(point, header, netlist, vdd_logic, data):
         f"venable en_source 0 {vdd_logic:g}",
         "renable en_source en 1k",
     ]
-    for bit, level in enumerate(bits):
+    for bit in range(5):
+        level = (code >> bit) & 1
         lines += [f"vcode{bit} code{bit}_source 0 {level * vdd_logic:g}",
                   f"rcode{bit} code{bit}_source code{bit} 1k"]
+    return lines
+
+
+def deck(point, header, netlist, vdd_logic, data):
+    """A fixed-code point that starts from its operating point.
+
+    The ring nodes are set by .ic, without uic, so the bias chain starts at its
+    DC solution and the ring leaves the metastable point at once."""
+    high = f"{point.vdd:g}"
+    lines = clock_lines(f"aldtick ring point, code {point.code}, {point.vdd:g} V", header, netlist,
+                        point.code, point.vdd, point.temp, vdd_logic)
     lines += [
         f".ic v(xdut.n1)={high} v(xdut.n2)=0 v(xdut.n3)={high} v(xdut.n4)=0 v(xdut.n5)={high}",
         ".control",

@@ -43,26 +43,27 @@ def crossings(time, value, level, rising=True):
     return time[steps] + fraction * (time[steps + 1] - time[steps])
 
 
-def frequency(time, value, level, after=0.0, cycles=None):
-    """Mean frequency over whole cycles between rising crossings after a time."""
+def rising_edges(time, value, level, after=0.0, cycles=None):
+    """Rising crossings after a time, at most cycles + 1 of them, and at least three."""
     edges = crossings(time, value, level)
     edges = edges[edges > after]
     if cycles is not None:
         edges = edges[:cycles + 1]
     if len(edges) < 3:
         raise WaveformError(f"only {len(edges)} rising edges through {level:g} after {after:g} s")
+    return edges
+
+
+def frequency(time, value, level, after=0.0, cycles=None):
+    """Mean frequency over whole cycles between rising crossings after a time."""
+    edges = rising_edges(time, value, level, after, cycles)
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def high_share(time, value, level, after=0.0, cycles=None):
     """Share of the period that value spends above level, over whole cycles
     from the first rising crossing after a time."""
-    rises = crossings(time, value, level)
-    rises = rises[rises > after]
-    if cycles is not None:
-        rises = rises[:cycles + 1]
-    if len(rises) < 3:
-        raise WaveformError(f"only {len(rises)} rising edges through {level:g} after {after:g} s")
+    rises = rising_edges(time, value, level, after, cycles)
     falls = crossings(time, value, level, rising=False)
     index = np.searchsorted(falls, rises[:-1])
     if np.any(index >= len(falls)) or np.any(falls[np.minimum(index, len(falls) - 1)] >= rises[1:]):
