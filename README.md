@@ -61,13 +61,11 @@ signoff labels such a row "met on the schematic", because not every cell is
 extracted. The trim DAC and the mirror are signed off extracted in their own
 configurations (section 2.1).
 
-All figures below come from `.ci/run` on a clean clone of commit eab2acd
+All figures below come from `.ci/run` on a clean clone of commit c9e8b4b
 (section 4.1), which ran `signoff run` on each configuration in `signoff/`;
-they are the runs' `spec/values.csv` and `spec/table.md`, rounded. The
-earlier run `signoff run signoff/aldtick.toml` on the state of commit 45a2d6b
-gave the same figures for every row but the calibrate rows, and `signoff sim
-signoff/aldtick.toml calibrate` on commit 4ce99ad gave the same calibrate
-figures, on this 8-core machine.
+they are the runs' `spec/values.csv` and `spec/table.md`, rounded. The clock
+rows that existed before the model, logic and flow gave the same figures in
+the clean-clone CI run of commit eab2acd.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -160,45 +158,61 @@ are listed in the following table.
 `signoff/aldtick.limits.toml`, which is an exact copy of the locked limits,
 and holds the cells, benches and simulator options. `signoff/aldtick_ring.toml`,
 `aldtick_trim_dac.toml` and `aldtick_mirror.toml` are the drawn blocks'
-configurations of kind analog. `make signoff` runs all four. `signoff/pending`
-lists every row that is not met and every part of the specification that is
-not built yet, each with its reason.
+configurations of kind analog, and `signoff/aldtick.toml` also holds the
+clock's planted faults. `make signoff` runs all four. `signoff/pending` would
+list every row that is not met and every part of the specification that is
+not built, each with its reason; it holds none now.
 
 The CPU time of each bench is given in the following table. For the clock's
 benches it is the sum over the bench's runs in the CI run of section 4.1,
-from each run folder's file times (deck written to last file closed), on this
-8-core machine with eight runs at a time. For the drawn blocks it is the user
-time of `signoff run signoff/BLOCK.toml -j 2` on the state of commit
+from each run folder's file times (command started to last file closed), on
+this 8-core machine with eight runs at a time; the model and flow benches
+print their own CPU time, which agrees within 10 %. For the drawn blocks it is
+the user time of `signoff run signoff/BLOCK.toml -j 2` on the state of commit
 45a2d6b.
 
 | bench | runs | CPU time | longest run | bound |
 |---|---|---|---|---|
-| calibrate | 11 | 3253 s | 371 s | 15 min |
-| supply | 6 | 1474 s | 284 s | 10 min |
-| stage | 90 | 579 s | 11 s | 2 min |
-| powerdown | 3 | 391 s | 147 s | 6 min |
-| startup | 3 | 230 s | 88 s | 5 min |
-| reach | 3 | 168 s | 63 s | 3 min |
-| drift | 1 | 144 s | 144 s | 5 min |
-| carry | 8 | 18 s | 2 s | 2 min |
+| calibrate | 11 | 2096 s | 238 s | 15 min |
+| supply | 6 | 899 s | 173 s | 10 min |
+| model | 3 | 727 s | 258 s | 15 min |
+| stage | 90 | 331 s | 6 s | 2 min |
+| powerdown | 3 | 248 s | 94 s | 6 min |
+| startup | 3 | 140 s | 55 s | 5 min |
+| flow | 1 | 100 s | 100 s | 30 min |
+| reach | 3 | 99 s | 38 s | 3 min |
+| drift | 1 | 92 s | 92 s | 5 min |
+| carry | 8 | 11 s | 2 s | 2 min |
+| logic | 1 | 2 s | 2 s | 4 min |
+| fault: 17-unit MSB leg (model at three corners) | 3 | 743 s | 257 s | |
+| fault: start-up injection on enb (startup at three corners) | 3 | 55 s | 23 s | |
+| fault: count compared with >= (logic) | 1 | 2 s | 2 s | |
 | ring and squarer (DRC, LVS, extraction, ring bench) | 3 | 73 s | | |
 | trim DAC (with the planted fault) | 3 | 36 s | | |
 | mirror | 3 | 31 s | | |
 
-The clock's benches sum to 6258 CPU seconds (104 minutes). The model, the
-logic bench and the flow are not built yet and have no time in the table.
+The clock's benches sum to 4745 CPU seconds (79 minutes) and the faults to
+800 CPU seconds (13 minutes). Each longest run is under half its bound.
+
+The model records and the datasheet plots are make targets outside CI.
+`make model-records` runs the model's fit at tt, ss and ff at -40 C, 27 C and
+85 C (nine runs of about 2 CPU minutes each) and writes
+`aldtick/model_parameters.toml` and `doc/model_records.rst`; `make plots`
+draws `doc/plot_*.png` from the bench folders of the last signoff run of the
+clock and from the model, and the layout PNGs.
 
 ### 4.1 CI run
 
-`.ci/run` was run on a fresh clone of commit eab2acd, with an empty HOME
-and CI=true, on this 8-core machine. It took 15.4 minutes of wall time and
-107.1 CPU minutes (`/usr/bin/time`, user and system) and exited 0. The 60
+`.ci/run` was run on a fresh clone of commit c9e8b4b, with an empty HOME
+and CI=true, on this 8-core machine. It took 19.5 minutes of wall time and
+94.7 CPU minutes (`/usr/bin/time`, user and system) and exited 0. The 157
 pytest tests passed, the layout rule script found no violation, the three
 drawn blocks ended with `SIGNOFF PASS`, and `signoff run
-signoff/aldtick.toml` ended with `SIGNOFF OPEN`: every failed item is on the
-pending list. An earlier clean-clone run of commit 3c7dafe gave the same
-figures, but for ring_supply in its fourth digit (section 2.1), in 14.5
-minutes and 100.6 CPU minutes.
+signoff/aldtick.toml` ended with `SIGNOFF PASS`: its 28 spec items passed,
+with the two stretch rows printed as missed, and the three planted faults of
+the clock are caught. The
+earlier clean-clone run of commit 8f475e0 gave the same figures, but its
+start-up fault was not counted as caught (design notes, section 23).
 
 ## 5. Repository
 
