@@ -42,8 +42,8 @@ The blocks and their signals are shown in the following diagram.
           |       enhv, enb (vdd-level enables)                  |
      +----v-----+ nbias +-----------+ itrim +---------+  vbn  +--v-----+  n5  +---------+ square +-----------+ clk_out
      | bias     |------>| trim DAC  |------>| mirror  |------>| ring   |----->| squarer |------->| level     |-------->
-     | beta     |       | 85 + code |       | bank    |       | five   |      | 3.3 V   |        | shifter   |
-     | multiplier       |           |       | 116 -   |       | stages |      |         |        | to 1.2 V  |
+     | beta-    |       | 85 + code |       | bank    |       | five   |      | 3.3 V   |        | shifter   |
+     | multipl. |       |           |       | 116 -   |       | stages |      |         |        | to 1.2 V  |
      +----------+       +-----^-----+       | code    |       +--------+      +---------+        +-----------+
                               |             +----^----+
                               | code[4:0] (1.2 V levels)
@@ -77,11 +77,11 @@ pin         direction  clock      function
 ==========  =========  =========  =====================================================
 clk_ref     input                 32 MHz crystal reference
 rst_n       input      async      low resets the logic, release is synchronised
-en          input      async      clock enable, also drives the analog en
+en          input      async      clock enable, the same signal as the analog en
 cal_start   input      async      a rising edge requests a search, also a retry
 clk_osc     input                 the ring's clock (clk_out)
 code[4:0]   output     clk_ref    trim code, 18 in reset and while idle before a lock
-locked      output     clk_ref    search ended inside the range
+locked      output     clk_ref    search ended with a code
 err         output     mixed      search failed, or the reference is missing
 railed      output     clk_ref    search ended at code 0 or 31 (with locked)
 ==========  =========  =========  =====================================================
@@ -179,8 +179,8 @@ ff_hot         79.6 %           77.4 % to 82.4 %       11.4 ns (code 3, 81.8 % h
 The low phase is taken at the code that calibration picks at each corner,
 with the high share interpolated between the codes run. The first circuit
 gave 63 % at tt, code 18, and the revised stage gives 72 %; the change was
-not traced to one device. The calibration logic uses only
-the rising edge of clk_osc. A design that clocks on both edges of clk_out
+not traced to one device. The calibration logic uses only the rising edge
+of clk_osc. A design that clocks on both edges of clk_out
 must time its half-cycle paths against the low phase, which is about
 11.4 ns at ff_hot.
 
@@ -271,15 +271,15 @@ zero DRC errors in the kit's deck, an LVS match and its block row on the
 extracted netlist. The areas are reported only and are given in the
 following table.
 
-=====================  =====================  ==============
+=====================  =====================  ================
 cell                   size                   area
-=====================  =====================  ==============
+=====================  =====================  ================
 aldtick_ring           177.8 um x 26.4 um     4694 um^2
 aldtick_squarer        11.8 um x 12.2 um      144 um^2
 aldtick_trim_dac       32.9 um x 128.5 um     4228 um^2
 aldtick_mirror         48.4 um x 149.5 um     7236 um^2
-aldtick_cal (routed)   177.0 um x 177.0 um               31343 um^2 (die)
-=====================  =====================  ==============
+aldtick_cal (routed)   177.0 um x 177.0 um    31343 um^2 (die)
+=====================  =====================  ================
 
 The bias and the level shifter are not drawn, and no top level is drawn;
 their wires are estimated in ``spice/aldtick.spice``.
@@ -298,9 +298,9 @@ their wires are estimated in ``spice/aldtick.spice``.
   err; longer pauses end with err.
 * The sequencer runs on clk_osc. After err it retries with a new cal_start
   edge; it cannot rely on dropping en, which stops its own clock.
-* Before the first lock the clock runs at the reset code 18 (about
-  13.7 MHz to 19.8 MHz over the corners). Sequencer timeouts that run before lock
-  must allow for that range.
+* Before the first lock the clock runs at the reset code 18, at about
+  13.7 MHz to 19.8 MHz over the corners. Sequencer timeouts that run before
+  the lock must allow for that range.
 * In the SoC's timing, clk_osc is a clock of at most 50 MHz (20 ns), which
   covers the start-up overshoot at code 31. The count hand-back from the
   clk_osc to the clk_ref domain is a max-delay path of one reference
@@ -324,9 +324,9 @@ that run and from the model; they are generated files.
 11. Open items
 ==============
 
-* The stretch goals are missed: the supply deviation reaches 2.86 % and
-  2.97 % at ff_hot (goal 2.5 %), and the jitter estimate is 34.4 ps to 39.9 ps (goal
-  30 ps). Both gate nothing.
+* The stretch goals are missed. The supply deviation reaches 2.86 % and
+  2.97 % at ff_hot (goal 2.5 %), and the jitter estimate is 34.4 ps to
+  39.9 ps (goal 30 ps). Both gate nothing.
 * A reference pause shorter than about 1 us inside a count window is not
   detected (design review, L1).
 * The trim DAC and the mirror are schematic in the clock's runs; their
