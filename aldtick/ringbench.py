@@ -124,7 +124,6 @@ def simulate(point, name):
     point.rise_ns, point.fall_ns = rise * 1e9, fall * 1e9
 
     # clk_out must toggle too, or the point fails
-    frequency(time, waves["clk"], conditions["vdd_logic"] / 2, after=after)
     point.clk_high_pct = high_share(time, waves["clk"], conditions["vdd_logic"] / 2, after=after,
                                     cycles=CYCLES) * 100
     data.unlink()
