@@ -81,10 +81,14 @@ en          input      async      clock enable, the same signal as the analog en
 cal_start   input      async      a rising edge requests a search, also a retry
 clk_osc     input                 the ring's clock (clk_out)
 code[4:0]   output     clk_ref    trim code, 18 in reset and while idle before a lock
-locked      output     clk_ref    search ended with a code
+locked      output     mixed      search ended with a code
 err         output     mixed      search failed, or the reference is missing
-railed      output     clk_ref    search ended at code 0 or 31 (with locked)
+railed      output     mixed      search ended at code 0 or 31 (with locked)
 ==========  =========  =========  =====================================================
+
+locked, err and railed combine flops of the search on clk_ref with those
+of the reference watchdog on clk_osc, so they are asynchronous to both
+clocks. The sequencer takes them through its own synchroniser.
 
 4. Electrical characteristics
 =============================
