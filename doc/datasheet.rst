@@ -98,7 +98,7 @@ devices, worst-case passives, 2.4 V, -40 C, vdd_logic 1.08 V) and fast and
 hot (ff_hot: ff devices, best-case passives, 3.6 V, 85 C, vdd_logic
 1.32 V). Every limit of the specification is listed in the following table
 with its figure at each corner. All figures are from the clean-clone CI run
-of commit c9e8b4b (section 10). The frequency figures carry about 0.3 % of
+of commit 96aee5e (section 10). The frequency figures carry about 0.3 % of
 numerical error from the calibrate deck's time step and tolerances.
 
 ==========================  ========================  =============  ========  ========  ========  ===============
@@ -321,7 +321,7 @@ Aldtick is signed off by the command ``signoff``: ``signoff run`` on
 ``signoff/aldtick.toml`` (the clock, kind models) and on one configuration
 per drawn block. Only a run whose last line is ``SIGNOFF PASS`` is signed
 off. The figures of this datasheet come from ``.ci/run`` on a clean clone of
-commit c9e8b4b (README, section 4.1), unless a table names another run. The
+commit 96aee5e (README, section 4.1), unless a table names another run. The
 plots are made by ``make plots`` (``doc/plots.py``) from the bench folders of
 that run and from the model; they are generated files.
 

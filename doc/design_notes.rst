@@ -584,7 +584,8 @@ The time from a missing reference to err is at most about 4.3 us from en
 at the reset code (3 us of ring start-up in the bench, then 16 cycles of a
 16 MHz ring and the synchronisers), and about 1.2 us from a reference that
 stops in the middle of a search. The logic bench prints both times
-(``ref_absent``, ``ref_stops_mid_search``).
+(``ref_absent``, ``ref_stops_mid_search``); these are from its run in the
+clean-clone CI run of commit 96aee5e.
 
 A reference that pauses for less than about 1 us in a count window is not
 seen: the window then lasts longer than 4 us and the count can clear a bit
@@ -633,9 +634,12 @@ in the fit; the datasheet quotes the CI run on that state.
 The step row takes the transistor pairs at the carries and, at the other
 26 steps, the ring equation fed by the DC chain current of each code, not
 the smooth fitted ratio: a leg drawn one unit too large then shows at its
-own code (review finding W8). With the planted 17-unit MSB leg the 15/16
-pair steps by 2.35 % at tt, against 1.55 % on the clean circuit, while the
-smooth fitted table's largest step is only 1.75 %; ``trim_step`` fails.
+own code (review finding W8). With the planted 17-unit MSB leg, the fault
+run of the clean-clone CI run of commit 96aee5e gave a 15/16 step of
+2.35 %, 2.34 % and 2.14 % at tt, ss_cold and ff_hot, against 1.55 %, 1.58 %
+and 1.41 % on the clean circuit, while the smooth fitted table's largest
+step stayed at 1.71 %, 1.76 % and 1.61 %; ``trim_step`` fails at every
+corner.
 
 The records that are too long for CI (``make model-records``) fit the model
 at tt, ss and ff at -40 C, 27 C and 85 C (3.0 V, 2.4 V to 3.6 V) and write
@@ -658,7 +662,9 @@ stage 2's trip point, the input noise of the switching point. Each current
 noise is weighted by the window of the fall that it disturbs (a sinc^2
 weight) and integrated from 10 Hz to 1 GHz into a timing variance; the
 switching-point noise is turned into time by the node's slew, I / C. rsil and rppd make the full 4kT/R in ``.noise``
-(``bench/design/resistor_noise.sp``, ratio 0.9999 to 1.0001), and the runs
+(a run of ``bench/design/resistor_noise.sp`` with the tt header of the
+model bench, on the state of commit 96aee5e, gave ratios of 0.9999 and
+1.0001 at 1 MHz), and the runs
 use the sparse solver, because KLU refuses ``.noise``.
 
 At the code that the search picks on the model's table, the estimate was

@@ -389,7 +389,8 @@ in it. Its findings and what was done are listed in the following table.
        share of the period, so it would be missed if the rise dominated.
      - medium
      - The fall share is about 0.88 at tt; the fault steps the 15/16 pair
-       by 2.35 % against 1.55 % clean at tt. The [[fault]] entry reruns
+       by 2.35 % against 1.55 % clean at tt (design notes, section 20).
+       The [[fault]] entry reruns
        the row at the three corners.
      - fault entry on ``trim_step``: present
    * - W8

@@ -61,7 +61,7 @@ signoff labels such a row "met on the schematic", because not every cell is
 extracted. The trim DAC and the mirror are signed off extracted in their own
 configurations (section 2.1).
 
-All figures below come from `.ci/run` on a clean clone of commit c9e8b4b
+All figures below come from `.ci/run` on a clean clone of commit 96aee5e
 (section 4.1), which ran `signoff run` on each configuration in `signoff/`;
 they are the runs' `spec/values.csv` and `spec/table.md`, rounded. The clock
 rows that existed before the model, logic and flow gave the same figures in
@@ -173,26 +173,26 @@ the user time of `signoff run signoff/BLOCK.toml -j 2` on the state of commit
 
 | bench | runs | CPU time | longest run | bound |
 |---|---|---|---|---|
-| calibrate | 11 | 2096 s | 238 s | 15 min |
-| supply | 6 | 899 s | 173 s | 10 min |
-| model | 3 | 727 s | 258 s | 15 min |
-| stage | 90 | 331 s | 6 s | 2 min |
-| powerdown | 3 | 248 s | 94 s | 6 min |
-| startup | 3 | 140 s | 55 s | 5 min |
-| flow | 1 | 100 s | 100 s | 30 min |
-| reach | 3 | 99 s | 38 s | 3 min |
-| drift | 1 | 92 s | 92 s | 5 min |
-| carry | 8 | 11 s | 2 s | 2 min |
+| calibrate | 11 | 1901 s | 209 s | 15 min |
+| supply | 6 | 956 s | 186 s | 10 min |
+| model | 3 | 749 s | 266 s | 15 min |
+| stage | 90 | 341 s | 6 s | 2 min |
+| powerdown | 3 | 251 s | 96 s | 6 min |
+| startup | 3 | 156 s | 58 s | 5 min |
+| reach | 3 | 109 s | 41 s | 3 min |
+| drift | 1 | 106 s | 106 s | 5 min |
+| flow | 1 | 102 s | 102 s | 30 min |
+| carry | 8 | 13 s | 2 s | 2 min |
 | logic | 1 | 2 s | 2 s | 4 min |
-| fault: 17-unit MSB leg (model at three corners) | 3 | 743 s | 257 s | |
-| fault: start-up injection on enb (startup at three corners) | 3 | 55 s | 23 s | |
+| fault: 17-unit MSB leg (model at three corners) | 3 | 671 s | 239 s | |
+| fault: start-up injection on enb (startup at three corners) | 3 | 50 s | 20 s | |
 | fault: count compared with >= (logic) | 1 | 2 s | 2 s | |
 | ring and squarer (DRC, LVS, extraction, ring bench) | 3 | 73 s | | |
 | trim DAC (with the planted fault) | 3 | 36 s | | |
 | mirror | 3 | 31 s | | |
 
-The clock's benches sum to 4745 CPU seconds (79 minutes) and the faults to
-800 CPU seconds (13 minutes). Each longest run is under half its bound.
+The clock's benches sum to 4686 CPU seconds (78 minutes) and the faults to
+723 CPU seconds (12 minutes). Each longest run is under half its bound.
 
 The model records and the datasheet plots are make targets outside CI.
 `make model-records` runs the model's fit at tt, ss and ff at -40 C, 27 C and
@@ -203,16 +203,16 @@ clock and from the model, and the layout PNGs.
 
 ### 4.1 CI run
 
-`.ci/run` was run on a fresh clone of commit c9e8b4b, with an empty HOME
-and CI=true, on this 8-core machine. It took 19.5 minutes of wall time and
-94.7 CPU minutes (`/usr/bin/time`, user and system) and exited 0. The 157
+`.ci/run` was run on a fresh clone of commit 96aee5e, with an empty HOME
+and CI=true, on this 8-core machine. It took 18.5 minutes of wall time and
+92.4 CPU minutes (`/usr/bin/time`, user and system) and exited 0. The 157
 pytest tests passed, the layout rule script found no violation, the three
 drawn blocks ended with `SIGNOFF PASS`, and `signoff run
 signoff/aldtick.toml` ended with `SIGNOFF PASS`: its 28 spec items passed,
 with the two stretch rows printed as missed, and the three planted faults of
-the clock are caught. The
-earlier clean-clone run of commit 8f475e0 gave the same figures, but its
-start-up fault was not counted as caught (design notes, section 23).
+the clock are caught. The clean-clone runs of commits c9e8b4b (19.5 minutes,
+94.7 CPU minutes) and 8f475e0 gave the same figures, but the start-up fault
+of 8f475e0 was not counted as caught (design notes, section 23).
 
 ## 5. Repository
 
