@@ -15,18 +15,19 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG   := signoff/aldtick.toml
 
 CELLS    := aldtick_bias aldtick_trim_dac aldtick_mirror aldtick_ring \
-            aldtick_squarer aldtick_level_shifter
+            aldtick_edges aldtick_enable aldtick_level_shifter
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN    := aldtick_ring aldtick_squarer aldtick_trim_dac aldtick_mirror
+DRAWN    := aldtick_ring aldtick_edges aldtick_trim_dac aldtick_mirror
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 BLOCKS   := aldtick_ring aldtick_trim_dac aldtick_mirror
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 COSIM    := build/rtl/aldtick_cal.vvp
+MERGED   := build/extracted/aldtick_ring_merged.spice
 
-.PHONY: all schematics netlists layout layout-rules pngs rtl calibrate startup topology supply-terms crossings \
+.PHONY: all schematics netlists layout extracted layout-rules pngs rtl calibrate startup topology supply-terms crossings \
         model-records plots test pytest signoff clean
 
-all: netlists layout rtl
+all: netlists layout extracted rtl
 
 # -----------------------------------------------------------------------------
 # Leaf cells
@@ -55,6 +56,14 @@ build/layout/%.gds: layout/%.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# The clock's benches simulate the ring's extraction with its fingers merged,
+# which keeps the extracted capacitance at a third of the device count
+extracted: $(MERGED)
+
+build/extracted/%_merged.spice: build/layout/%.gds build/xschem/%.spice
+	$(SIGNOFF) extract signoff/aldtick_ring.toml $*
+	$(PYTHON) -m aldtick.merge build/extracted/$*.spice $@
 
 # Rules that the kit's deck leaves out or checks more loosely
 layout-rules: layout
@@ -98,7 +107,7 @@ CROSSINGS := ff_hot_low tt_wcs_low tt_bcs_high ss_hot ff_cold
 crossings: all
 	@mkdir -p build/design
 	for corner in $(CROSSINGS); do \
-	  for bench in startup powerdown stage reach; do \
+	  for bench in startup powerdown stage reach sequence; do \
 	    $(SIGNOFF) sim bench/design/crossings.toml $$bench --corner $$corner || exit 1; \
 	  done; \
 	done 2>&1 | tee build/design/crossings.txt

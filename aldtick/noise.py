@@ -227,6 +227,8 @@ def deck(conditions, code, vdd, temp, name):
         f"vhold5 xdut.n5 0 {vdd:g}",
         "vvbn vbn_hold 0 0",
         "rvbn vbn_hold xdut.vbn 1e15 noisy=0",
+        f".nodeset v(xdut.xenable.core)={vdd:g} v(xdut.en_core)={vdd:g} v(xdut.enhv)={vdd:g} v(xdut.enb)=0"
+        " v(xdut.kick)=0",
         ".control",
         "set num_threads=1",
         "set sqrnoise",

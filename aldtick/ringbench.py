@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -14,11 +15,13 @@ from .search import successive_approximation
 from .waveform import WaveformError, crossings, frequency, high_share, read_wrdata, transition_times
 
 ROOT = Path(__file__).resolve().parent.parent
-STEP = 0.5e-9
+# A coarser step reads the ring fast (0.28 % at 0.5 ns)
+STEP = 0.25e-9
 STOP = 1.6e-6
 SKIP = 2
 CYCLES = 10
-PROBES = ("n1", "clk")
+FIRST_LOOK = 0.45e-6
+PROBES = ("n1", "clk_out")
 
 
 @dataclass
@@ -30,6 +33,7 @@ class Point:
     rise_ns: float = 0.0
     fall_ns: float = 0.0
     clk_high_pct: float = 0.0
+    clk_beyond_rails_v: float = 0.0
 
     @property
     def fall_share(self):
@@ -47,6 +51,15 @@ def environment():
         }
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def reset_code():
+    """The code that the logic holds in reset, read from its parameter."""
+    rtl = ROOT / "rtl" / "aldtick_cal.sv"
+    found = re.findall(r"parameter\s+logic\s*\[4:0\]\s*RESET_CODE\s*=\s*5'd(\d+)", rtl.read_text())
+    if len(found) != 1:
+        raise WaveformError(f"{len(found)} RESET_CODE parameters in {rtl}")
+    return int(found[0])
 
 
 def clock_lines(title, header, netlist, code, vdd, temp, vdd_logic, options=()):
@@ -74,20 +87,51 @@ def clock_lines(title, header, netlist, code, vdd, temp, vdd_logic, options=()):
     return lines
 
 
+def running_levels(vdd):
+    """Initial levels of a running clock: the ring's nodes alternate, and the
+    clock path and enable latch sit in the state that goes with them.
+
+    Without the clock path's levels the operating point diverged at ff, -40 C
+    (design notes, section 27)."""
+    high = f"{vdd:g}"
+    levels = {"n1": high, "n2": "0", "n3": high, "n4": "0", "n5": high,
+              "xedges.r1": "0", "xedges.r2": high, "xedges.n1_n": "0", "n2_n": high, "xedges.n3_n": "0",
+              "xedges.r2_n": "0", "mask": high, "clk": "0", "xenable.window_n": "0", "xenable.hold_n": high,
+              "xenable.core": high, "en_core": high, "enhv": high, "enb": "0"}
+    return [".ic " + " ".join(f"v(xdut.{node})={level}" for node, level in levels.items())]
+
+
+def measured_tran(node, level):
+    """Control lines of a transient that stops once the measured cycles have passed.
+
+    The run pauses early to time its first whole period, and then goes on for
+    the skipped and measured cycles with one period to spare, at most to STOP."""
+    return [
+        f"stop when time > {FIRST_LOOK:g}",
+        f"tran {STEP:g} {STOP:g}",
+        f"meas tran second when v({node})={level:g} rise=2",
+        f"meas tran third when v({node})={level:g} rise=3",
+        f"let stop_time = third + {SKIP + CYCLES:d} * (third - second)",
+        "delete all",
+        "stop when time > $&stop_time",
+        "resume",
+        "delete all",
+    ]
+
+
 def deck(point, header, netlist, vdd_logic, data):
     """A fixed-code point that starts from its operating point.
 
     The ring nodes are set by .ic, without uic, so the bias chain starts at its
     DC solution and the ring leaves the metastable point at once."""
-    high = f"{point.vdd:g}"
     lines = clock_lines(f"aldtick ring point, code {point.code}, {point.vdd:g} V", header, netlist,
                         point.code, point.vdd, point.temp, vdd_logic)
     lines += [
-        f".ic v(xdut.n1)={high} v(xdut.n2)=0 v(xdut.n3)={high} v(xdut.n4)=0 v(xdut.n5)={high}",
+        *running_levels(point.vdd),
         ".control",
-        "save xdut.n1 clk",
-        f"tran {STEP:g} {STOP:g}",
-        f"wrdata {data} xdut.n1 clk",
+        "save xdut.n1 clk_out",
+        *measured_tran("xdut.n1", point.vdd / 2),
+        f"wrdata {data} xdut.n1 clk_out",
         ".endc",
         ".end",
     ]
@@ -113,7 +157,7 @@ def simulate(point, name):
     time, node = waves["time"], waves["n1"]
     settled = crossings(time, node, point.vdd / 2)
     if len(settled) < SKIP + CYCLES + 1:
-        raise WaveformError(f"{path.name}: only {len(settled)} periods in {STOP:g} s")
+        raise WaveformError(f"{path.name}: only {len(settled)} rising crossings in {time[-1]:g} s")
     after = settled[SKIP - 1]
     point.frequency_mhz = frequency(time, node, point.vdd / 2, after=after, cycles=CYCLES) / 1e6
     # The nodes swing less than rail to rail at the fast corners, so the
@@ -124,8 +168,10 @@ def simulate(point, name):
     point.rise_ns, point.fall_ns = rise * 1e9, fall * 1e9
 
     # clk_out must toggle too, or the point fails
-    point.clk_high_pct = high_share(time, waves["clk"], conditions["vdd_logic"] / 2, after=after,
-                                    cycles=CYCLES) * 100
+    logic = conditions["vdd_logic"]
+    clk = waves["clk_out"]
+    point.clk_high_pct = high_share(time, clk, logic / 2, after=after, cycles=CYCLES) * 100
+    point.clk_beyond_rails_v = max(clk.max() - logic, -clk.min(), 0.0)
     data.unlink()
     return point
 

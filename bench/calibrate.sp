@@ -68,17 +68,21 @@ cl_railed railed 0 5f
 .control
 save clk_osc locked err railed code4 code3 code2 code1 code0 vdd i(vsupply)
 
-* Run until lock, then 1.5 us more for 20 cycles of the trimmed clock
+* Run until lock, then on until the clock has settled at its final code and
+* for 20 cycles more. The last trial can be rejected, so the code may change at
+* lock itself. The time step is held to 0.25 ns, because the ring reads fast
+* at a coarser step (0.85 % at 1 ns), and tran's first value of 1 ns only sets
+* the grid of the saved waveform.
 stop when v(locked) > 0.5
-tran 1n 32.5u
-let stop_time = time[length(time) - 1] + 1.5u
+tran 1n 36u 0 0.25n
+let stop_time = time[length(time) - 1] + 4.5u
 delete all
 stop when time > $&stop_time
 resume
 
 meas tran t_lock when v(locked)=0.5 rise=1
 let lock_us = (t_lock - 1u) / 1u
-let settled = t_lock + 100n
+let settled = t_lock + 3u
 meas tran t_first when v(clk_osc)=0.5 rise=1 td=$&settled
 meas tran t_last when v(clk_osc)=0.5 rise=21 td=$&settled
 let freq_mhz = 20 / (t_last - t_first) / 1e6

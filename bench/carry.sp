@@ -37,6 +37,12 @@ vhold3 xdut.n3 0 {hold}
 vhold4 xdut.n4 0 {hold}
 vhold5 xdut.n5 0 {hold}
 
+* The latch and the clock path start in their enabled state; from the default
+* guess the operating point failed at ss_cold in one mismatch sample
+.nodeset v(xdut.xenable.core)={vdd} v(xdut.xenable.hold_n)=0 v(xdut.xenable.window_n)={vdd}
++ v(xdut.en_core)={vdd} v(xdut.enhv)={vdd} v(xdut.enb)=0 v(xdut.kick)=0
++ v(xdut.xedges.r1)=0 v(xdut.xedges.r2)={vdd} v(xdut.mask)={vdd} v(xdut.clk)=0
+
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------
@@ -95,17 +101,30 @@ op
 let current = -(i(vhold1) + i(vhold2) + i(vhold3) + i(vhold4) + i(vhold5)) / 5
 set current24 = "$&current"
 
-let step_7_8 = (($current8 / $current7) ^ 0.78 - 1) * 100
-let step_15_16 = (($current16 / $current15) ^ 0.78 - 1) * 100
-let step_23_24 = (($current24 / $current23) ^ 0.78 - 1) * 100
-let step_max_pct = step_7_8
-if step_15_16 > step_max_pct
-  let step_max_pct = step_15_16
+* Steps from the held currents
+* A falling step is a code that is not monotonic, which can mislead the search
+* however small it is. The figure is then left unprinted, as it is for currents
+* that are not all positive, so the row fails as not measured.
+if $current7 > 0 & $current8 > 0 & $current15 > 0 & $current16 > 0 & $current23 > 0 & $current24 > 0
+  let step_7_8 = (($current8 / $current7) ^ 0.78 - 1) * 100
+  let step_15_16 = (($current16 / $current15) ^ 0.78 - 1) * 100
+  let step_23_24 = (($current24 / $current23) ^ 0.78 - 1) * 100
+  print step_7_8 step_15_16 step_23_24
+  if step_7_8 > 0 & step_15_16 > 0 & step_23_24 > 0
+    let step_max_pct = abs(step_7_8)
+    if abs(step_15_16) > step_max_pct
+      let step_max_pct = abs(step_15_16)
+    end
+    if abs(step_23_24) > step_max_pct
+      let step_max_pct = abs(step_23_24)
+    end
+    print step_max_pct
+  else
+    echo carry steps not monotonic, no step_max_pct
+  end
+else
+  echo carry currents not all positive, no step_max_pct: $current7 $current8 $current15 $current16 $current23 $current24
 end
-if step_23_24 > step_max_pct
-  let step_max_pct = step_23_24
-end
-print step_7_8 step_15_16 step_23_24 step_max_pct
 .endc
 
 .end

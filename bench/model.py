@@ -6,7 +6,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aldtick import model, noise
-from aldtick.ringbench import Point, environment, run, simulate
+from aldtick.ringbench import Point, environment, measured_tran, reset_code, run, simulate
 from aldtick.search import successive_approximation
 from aldtick.waveform import WaveformError, frequency, read_wrdata
 
@@ -30,15 +29,6 @@ SUPPLIES = (2.4, 2.7, 3.0, 3.3, 3.6)
 RING_CODES = (0, 16, 31)
 
 
-def reset_code():
-    """The code that the logic holds in reset, read from its parameter."""
-    rtl = Path(__file__).resolve().parent.parent / "rtl" / "aldtick_cal.sv"
-    found = re.findall(r"parameter\s+logic\s*\[4:0\]\s*RESET_CODE\s*=\s*5'd(\d+)", rtl.read_text())
-    if len(found) != 1:
-        raise SystemExit(f"model bench failed: {len(found)} RESET_CODE parameters in {rtl}")
-    return int(found[0])
-
-
 RESET_CODE = reset_code()
 CARRIES = (0, 7, 15, 23, 30)
 HELD_OUT = (8, 23, RESET_CODE)
@@ -46,8 +36,6 @@ CHECK_CODES = tuple(sorted({*HELD_OUT, *CARRIES, *(c + 1 for c in CARRIES)}))
 if set(HELD_OUT) & set(FIT_CODES):
     raise SystemExit(f"model bench failed: codes {sorted(set(HELD_OUT) & set(FIT_CODES))} are in the fit")
 
-STEP = 0.5e-9
-STOP = 1.6e-6
 SKIP = 2
 CYCLES = 10
 
@@ -86,7 +74,8 @@ def chain_currents(conditions, vdd):
     at every code at the corner's supply.
 
     The ring's nodes are held low, because a free ring has only its metastable
-    point at DC, on which the operating point took minutes to converge."""
+    point at DC, on which the operating point took minutes to converge. The
+    enables are tied to their enabled levels, as aldtick_enable drives them."""
     folder, vdd_logic = conditions["folder"], conditions["vdd_logic"]
     lines = [
         "* aldtick chain current against code and supply",
@@ -95,12 +84,13 @@ def chain_currents(conditions, vdd):
         "vsupply vdd_source 0 3.0",
         "rsupply vdd_source vdd 2",
         f"vlogic vdd_logic 0 {vdd_logic:g}",
-        f"venable en_source 0 {vdd_logic:g}",
-        "renable en_source en 1k",
+        "rcore    vdd en_core 1k",
+        "rhold    vdd enhv 1k",
+        "rholdb   enb 0 1k",
         *code_sources(vdd_logic),
-        "xbias    vdd 0 en nbias enhv enb aldtick_bias",
-        "xdac     0 en nbias code4 code3 code2 code1 code0 itrim aldtick_trim_dac",
-        "xmirror  vdd vdd_logic 0 en enhv enb itrim code4 code3 code2 code1 code0 vbn_out aldtick_mirror",
+        "xbias    vdd 0 en_core nbias kick aldtick_bias",
+        "xdac     0 en_core nbias code4 code3 code2 code1 code0 itrim aldtick_trim_dac",
+        "xmirror  vdd vdd_logic 0 en_core enhv enb itrim code4 code3 code2 code1 code0 vbn_out aldtick_mirror",
         "vmeter   vbn_out vbn 0",
         "xring    vdd 0 enhv enb vbn n1 n2 n3 n4 n5 aldtick_ring",
         *[f"vhold{stage} n{stage} 0 0" for stage in range(1, 6)],
@@ -140,7 +130,7 @@ def chain_currents(conditions, vdd):
 # Ring from a fixed current against supply
 # -----------------------------------------------------------------------------
 def ring_periods(conditions, bias_currents):
-    """Ring, squarer and shifter fed by a fixed current into the vbn diode."""
+    """Ring and clock path fed by a fixed current into the vbn diode."""
     folder, vdd_logic = conditions["folder"], conditions["vdd_logic"]
     lines = [
         "* aldtick ring from a fixed current against supply",
@@ -153,12 +143,15 @@ def ring_periods(conditions, bias_currents):
         "ibias    vdd vbn {bias}",
         "cvbn     vbn 0 10f",
         "xring    vdd 0 vdd 0 vbn n1 n2 n3 n4 n5 aldtick_ring",
-        "xsquarer vdd 0 n5 square aldtick_squarer",
-        "cn5      n5 0 2f",
-        "xshifter vdd_logic 0 square clk_out aldtick_level_shifter",
-        "csquare  square 0 2f",
-        "xload    clk clk_out vdd_logic 0 sg13g2_buf_1",
+        "xedges   vdd 0 vdd vbn n1 n2 n3 n4 n5 clk mask n2_n aldtick_edges",
+        *[f"cn{node}      n{node} 0 2f" for node in range(1, 6)],
+        "xshifter vdd_logic 0 clk shift aldtick_level_shifter",
+        "cclk     clk 0 2f",
+        "xbuffer  clk_out shift vdd_logic 0 sg13g2_buf_1",
+        "xload    load clk_out vdd_logic 0 sg13g2_buf_1",
         ".ic v(n1)={supply} v(n2)=0 v(n3)={supply} v(n4)=0 v(n5)={supply}",
+        "+   v(xedges.r1)=0 v(xedges.r2)={supply} v(xedges.n1_n)=0 v(n2_n)={supply} v(xedges.n3_n)=0",
+        "+   v(xedges.r2_n)=0 v(mask)={supply} v(clk)=0",
         ".control",
         "set num_threads=1",
         "save n1",
@@ -169,7 +162,7 @@ def ring_periods(conditions, bias_currents):
             index = len(runs)
             runs.append((vdd, current))
             lines += [f"alterparam supply={vdd:g}", f"alterparam bias={current:.6g}", "reset",
-                      f"tran {STEP:g} {STOP:g}", f"wrdata ring{index}.data n1"]
+                      *measured_tran("n1", vdd / 2), f"wrdata ring{index}.data n1"]
     lines += [".endc", ".end"]
     ngspice(folder, "ring", "\n".join(lines) + "\n")
 

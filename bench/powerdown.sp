@@ -10,7 +10,7 @@ Aldtick powerdown bench
 .option method=gear
 
 * -----------------------------------------------------------------------------
-* Supplies: 1 us ramp on vdd; en high from 1 us to 6 us and again from 14 us
+* Supplies: 1 us ramp on vdd; en high from 1 us to 4.5 us and again from 9.5 us
 * -----------------------------------------------------------------------------
 vsupply  vdd_source 0 pwl(0 0 1u {vdd})
 rsupply  vdd_source vdd 2
@@ -20,7 +20,7 @@ rlogic   logic_source vdd_logic 1
 xdut vdd vdd_logic 0 en code4 code3 code2 code1 code0 clk_out aldtick
 xclock clk clk_out vdd_logic 0 sg13g2_buf_1
 
-venable  en_source 0 pwl(0 0 1u 0 1.0003u {vdd_logic} 6u {vdd_logic} 6.0003u 0 14u 0 14.0003u {vdd_logic})
+venable  en_source 0 pwl(0 0 1u 0 1.0003u {vdd_logic} 4.5u {vdd_logic} 4.5003u 0 9.5u 0 9.5003u {vdd_logic})
 renable  en_source en 1k
 
 * -----------------------------------------------------------------------------
@@ -43,9 +43,12 @@ rcode0 cal_code0 code0 1k
 * -----------------------------------------------------------------------------
 * Run
 * -----------------------------------------------------------------------------
+* The step is held to 0.25 ns, as in the fixed-code benches: at 1 ns the
+* clock path's fast gates stopped some runs, and the restart's periods are
+* judged against each other.
 .control
 save xdut.xbias.vres clk vdd i(vsupply)
-tran 1n 20u
+tran 1n 14u 0 0.25n
 wrdata powerdown.data xdut.xbias.vres clk vdd i(vsupply)
 .endc
 

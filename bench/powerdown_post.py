@@ -14,9 +14,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aldtick.waveform import WaveformError, crossings, period_settling_time, read_wrdata, settling_time
 
-DISABLE = 6e-6
-IDLE = (9e-6, 14e-6)
-ENABLE = 14e-6
+DISABLE = 4.5e-6
+IDLE = (6.5e-6, 9.4e-6)
+ENABLE = 9.5e-6
 BIAS_BAND = 0.05
 PERIOD_BAND = 0.02
 LOGIC_LEVEL = 0.5
@@ -40,13 +40,14 @@ def main():
     # Restart after en rises again
     after = time >= ENABLE
     bias_time, _ = settling_time(time[after], waves["vres"][after], BIAS_BAND, time[-1] - 1e-6)
-    period_time, period = period_settling_time(edges[edges > ENABLE], PERIOD_BAND)
+    restart = edges[edges > ENABLE]
+    period_time, period = period_settling_time(restart, PERIOD_BAND)
 
     print(f"edges_after_disable = {len(stray)}")
     print(f"last_edge_us = {(stray[-1] - DISABLE) * 1e6 if len(stray) else 0:.6g}")
     print(f"idle_current_ua = {current * 1e6:.6g}")
     print(f"restart_us = {(max(bias_time, period_time) - ENABLE) * 1e6:.6g}")
-    print(f"freq_mhz = {1e-6 / period:.6g}")
+    print(f"restart_ratio = {np.diff(restart).min() / period:.6g}")
 
 
 if __name__ == "__main__":

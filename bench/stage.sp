@@ -37,6 +37,12 @@ vhold3 xdut.n3 0 {hold}
 vhold4 xdut.n4 0 {hold}
 vhold5 xdut.n5 0 {hold}
 
+* The latch and the clock path start in their enabled state; from the default
+* guess the operating point failed at ss_cold in one mismatch sample
+.nodeset v(xdut.xenable.core)={vdd} v(xdut.xenable.hold_n)=0 v(xdut.xenable.window_n)={vdd}
++ v(xdut.en_core)={vdd} v(xdut.enhv)={vdd} v(xdut.enb)=0 v(xdut.kick)=0
++ v(xdut.xedges.r1)=0 v(xdut.xedges.r2)={vdd} v(xdut.mask)={vdd} v(xdut.clk)=0
+
 * -----------------------------------------------------------------------------
 * Figures
 * -----------------------------------------------------------------------------

@@ -46,11 +46,13 @@ rcode0 cal_code0 code0 1k
 * Run
 * -----------------------------------------------------------------------------
 * The bias is judged by its branch current (vres is I times R), not by nbias,
-* so a loop stuck at zero current can't pass as settled.
+* so a loop stuck at zero current can't pass as settled. The step is held to
+* 0.25 ns, as in the fixed-code benches: at 1 ns the clock path's fast gates
+* stopped some runs, and the start's periods are judged against each other.
 .control
-save xdut.xbias.vres xdut.square clk vdd
-tran 1n 8u
-wrdata startup.data xdut.xbias.vres xdut.square clk vdd
+save xdut.xbias.vres xdut.clk clk vdd clk_out xdut.n1
+tran 1n 6u 0 0.25n
+wrdata startup.data xdut.xbias.vres xdut.clk clk vdd clk_out xdut.n1
 .endc
 
 .end

@@ -8,34 +8,39 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from aldtick.timing import highest_before_swing
 from aldtick.waveform import NotSettled, WaveformError, crossings, period_settling_time, read_wrdata, settling_time
 
 BIAS_BAND = 0.05
 PERIOD_BAND = 0.02
-FINAL_FROM = 7e-6
+FINAL_FROM = 5e-6
+RAMP = 1e-6
 LOGIC_LEVEL = 0.5
 
 
 def ring_ready(time, waves):
-    """Settled period and the time from which the ring is ready; NotSettled if never."""
+    """Time from which the ring is ready and its settled period; NotSettled if never."""
     edges = crossings(time, waves["clk"], LOGIC_LEVEL)
     period_time, period = period_settling_time(edges, PERIOD_BAND)
 
-    # Full swing at the squarer, which reads n5. The ring nodes themselves fall
-    # for only three stage delays and stay above 1 V at ff_hot.
+    # Full swing of the vdd-domain clock that the ring's nodes time. The ring
+    # nodes themselves fall for only three stage delays and stay above 1 V at
+    # ff_hot.
     supply = waves["vdd"][-1]
     late = time > period_time
-    low, high = waves["square"][late].min(), waves["square"][late].max()
+    low, high = waves["clock"][late].min(), waves["clock"][late].max()
     if low > 0.1 * supply or high < 0.9 * supply:
-        raise NotSettled(f"the squarer swings only from {low:.3f} V to {high:.3f} V")
+        raise NotSettled(f"the vdd-domain clock swings only from {low:.3f} V to {high:.3f} V")
     return period_time, period
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = read_wrdata(folder / "startup.data", ("vres", "square", "clk", "vdd"))
+    waves = read_wrdata(folder / "startup.data", ("vres", "clock", "clk", "vdd", "clk_out", "n1"))
     time = waves["time"]
     end = time[-1]
 
@@ -60,8 +65,22 @@ def main():
     print(f"ready_us = {max(bias_time, period_time) * 1e6:.6g}")
     print(f"vres_mv = {vres * 1e3:.6g}")
     print(f"vres_peak_mv = {waves['vres'].max() * 1e3:.6g}")
+
+    # clk_out from power-up: low until n1's first swing after the ramp (down
+    # through half of vdd and up again), and no period shorter than the
+    # settled one allows
+    supply = waves["vdd"]
+    try:
+        quiet, swing = highest_before_swing(time, waves["clk_out"], waves["n1"] / np.maximum(supply, 0.1), 0.5, 0.5,
+                                            after=RAMP)
+        print(f"first swing of n1 at {swing * 1e6:.4f} us")
+    except NotSettled as reason:
+        quiet = waves["clk_out"].max()
+        print(f"no swing of n1 within the run ({reason}), clk_out taken over the whole run")
+    print(f"quiet_v = {quiet:.6g}")
     if period is not None:
-        print(f"freq_mhz = {1e-6 / period:.6g}")
+        shortest = np.diff(crossings(time, waves["clk"], LOGIC_LEVEL)).min()
+        print(f"start_ratio = {shortest / period:.6g}")
 
 
 if __name__ == "__main__":

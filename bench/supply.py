@@ -14,7 +14,7 @@ from aldtick.ringbench import at_code, run, trim
 from aldtick.waveform import largest_deviation
 
 TRIM_VDD = 3.0
-SWEEP = (2.4, 2.7, 3.0, 3.3, 3.6)
+SWEEP = (2.4, 2.7, 3.0, 3.3, 3.45, 3.6)
 
 
 def main():
@@ -25,7 +25,8 @@ def main():
     for vdd in SWEEP:
         point = at_code(points, code, vdd, temp, f"vdd{vdd:g}")
         sweep[vdd] = point
-        print(f"vdd {vdd:.1f} V: {point.frequency_mhz:.4f} MHz, rise {point.rise_ns:.3f} ns, fall {point.fall_ns:.3f} ns")
+        print(f"vdd {vdd:.2f} V: {point.frequency_mhz:.4f} MHz, rise {point.rise_ns:.3f} ns, fall {point.fall_ns:.3f} ns, "
+              f"clk_out high {point.clk_high_pct:.2f} %")
 
     # Both ends of the range at the trim supply
     for end in (1, 31):
@@ -42,6 +43,8 @@ def main():
     print(f"rise_ns = {reference.rise_ns:.6g}")
     print(f"fall_ns = {reference.fall_ns:.6g}")
     print(f"fall_share = {reference.fall_share:.6g}")
+    print(f"duty_pct = {reference.clk_high_pct:.6g}")
+    print(f"beyond_rails_v = {max(point.clk_beyond_rails_v for point in sweep.values()):.6g}")
 
 
 if __name__ == "__main__":

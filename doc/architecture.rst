@@ -179,3 +179,207 @@ operating point with the ring nodes set by .ic and measure ten periods at
 resistor straight into the bridge and drives the code and enable lines
 through 1 kohm, and every deck with XSPICE devices keeps trtol at 7. The
 CPU time of each bench is listed in the README.
+
+9. The clock in time
+====================
+
+The static rows hold at every corner, but the clock that the sequencer sees
+in time does not: a supply fall of 0.9 V in 1 us stretches single periods by
+up to 37 %, every enable gives up to 3 times the settled frequency for
+1.5 us, a disable can cut a pulse to a fifth of its length, and clk_out is
+high for 66 % to 82 % of the period. This section is the plan that fixes
+them, as built after its review (``doc/design_review.rst``, section 6); it
+replaces the enable and power-down scheme of section 7 and the bias's ports
+in section 1. Its figures come from design runs at fixed codes (17 at tt, 28
+at ss_cold, 3 at ff_hot) on the schematic bias, DAC and mirror and the
+extracted ring, at a 0.25 ns step unless stated; the signed-off figures are
+in the README.
+
+9.1 Supply steps
+----------------
+
+Diagnosis runs that replaced one part at a time with an ideal element gave
+the worst period error of a 3.3 V to 2.4 V to 3.3 V step with 1 us ramps at
+tt in the following table.
+
+==============================================  ==============  ==============
+part replaced (diagnosis)                       fall, after     rise, after
+==============================================  ==============  ==============
+none                                            +23.3 / +36.6 % -18.0 / -20.1 %
+ideal current into nbias (no bias)              +1.6 / +1.0 %   -1.7 / -1.0 %
+ideal copy in place of MP3 (core loop kept)     +9.3 / +17.0 %  -8.4 / -9.5 %
+ideal copy in place of MPO or MPO2              +25 / +37 %     -19 / -20 %
+vbn held by a source (ring alone)               +1.0 / +0.5 %   -0.9 / -0.2 %
+==============================================  ==============  ==============
+
+The whole error is the bias core. MN2's drain junction and gate-drain
+overlap (3200 um of width) put about 0.9 pF from pgate to ground, so on a
+fall MP1 carries MN2's current less C dV/dt, pgate lags vdd by 0.13 V, and
+MP3's copy and, through MP2, the core's own current drop together. The
+mirror's gate nodes add nothing measurable. The ring's own floor is the trip
+point, which moves with vdd while the node slews at about 0.12 V/ns: 0.75 %
+at 0.9 V/us and 7.5 % at 9 V/us.
+
+The fix is a cascode on MN2 (MNc, 20 um / 1 um), whose gate comes from a
+diode (MN1c, 10 um / 2 um) stacked on MN1 in MP2's branch, so it costs no
+current. pgate then sees only MNc's drain and follows vdd through the PMOS
+gates. The cascode also removes MN2's output conductance from the loop, so
+the bias current is flat with vdd. With it, every period of the step stays
+within 2.3 % of the settled period at the same vdd at the three corners
+(2.23 % tt, 2.28 % ss_cold, 2.03 % ff_hot; aim 2.5 %, limit 5 %), and the
+static supply deviation falls to 1.01 %, 0.55 % and 2.50 % (from 1.65 %,
+1.19 % and 2.99 % on the same decks at 0.5 ns). MN2 carries 1.9 % less
+current, because it no longer sees pgate's drain voltage.
+
+Above 3.3 V the ring cell itself speeds up (from an ideal current: -0.47 %
+to +0.35 % at tt, +0.77 % to +1.92 % at ff_hot between 3.3 V and 3.6 V), as
+the node's rise and its fall to the trip point both shorten, and the chain
+adds about 0.8 % in current. The supply sweep gains a point at 3.45 V.
+
+9.2 Start
+---------
+
+The start-up injector pulls pgate 0.4 V to 0.56 V past its settled level,
+MP3 then pours up to 3.9 times its final current into nbias for about
+0.5 us, and the chain carries the overdrive down to vbn, which ends 8 % to
+26 % high and discharges through its diode in about 1.5 us. The ring runs
+1.3 to 3.1 times fast in that time, after power-up and after each enable.
+The core's own current overshoots only 6 % to 36 %.
+
+A small NMOS (MNkh, 0.5 um / 0.45 um) holds nbias at vss while the injector
+runs (kick high), so the chain starts from a settled bias at its own pace,
+and the injector is stronger (0.5 um / 1 um in place of 0.3 um / 4 um), so
+that the core, and with it kick's fall, comes sooner. kick also keeps the
+ring's and the mirror's holds engaged until the bias is up (section 9.4); a
+0.6 pF capacitor (Cb) from vdd makes kick follow a fast supply ramp, and a
+PMOS (MPkoff) raises it as soon as the bias is disabled. No period after
+enable or power-up was then shorter than 0.99 of the settled period, and
+the ring was settled 2.3 us to 3.4 us after the start of a 1 us ramp at the
+corners and crossings. No hold on clk_out is needed, so there is no ready
+output. A weaker injector alone also removed the overshoot but took 5.6 us
+at tt.
+
+9.3 Clock output
+----------------
+
+A node of the ring rises sharply and falls as a ramp, and the next stage
+switches when it has fallen to the trip depth, so the rising edges of n1,
+n3, n5, n2 and n4 are sharp and lie T/5 apart. A threshold on one falling
+ramp cannot give half the period at every corner, because its crossing
+moves with the trip depth and the rise share. The clock is instead made of
+two sharp events half a period apart: n1 rising (time 0) and the rise of r2
+(about 0.5 T). r1 is a stage that reads n5 (rising at 0.4 T) with 2/3 of the
+stage current and a small gate load (1 um / 0.5 um), so it falls to the trip
+depth in about half a stage's fall time, and r2, a stage at 2/3 of the
+current with no gate load, rises when r1 trips it and falls soon after r1
+rises again. The clock is
+
+    clk = n1 AND NOT (r2 AND n3),
+
+built in the vdd domain from small readers (a 0.5 um PMOS against a
+current-limited NMOS, so their trip is a fixed step below vdd) and two NOR
+gates. The term r2 AND n3 masks n1's slow fall (n3 is high from 0.2 T to
+0.8 T) and r2's slow fall (r2 falls from about T, and n3 is low from 0.8 T to
+1.2 T). Both timing edges pass one reader and one NOR gate, so their delays
+cancel. A thick-oxide inverter pair on vdd_logic shifts clk down, as the
+present level shifter does, and an sg13g2_buf_1 drives clk_out, so it stays
+within 0.1 V of its rails. Every ring node carries the same input load:
+readers on n1, n2 and n3, a dummy on n4 and r1 on n5.
+
+The design runs of the prototype gave a duty of 50.4 % at tt, 52.5 % at
+ss_cold, 50.4 % at ff_hot, 49.9 % at tt and -40 C and 50.8 % at tt and 85 C
+(aim 48 % to 52 %, limit 45 % to 55 %), and clk_out within -0.034 V and
++0.023 V of its rails. Its tightest masking margin was r2 reading low only
+2.4 ns before n3 reads high at ff_hot, and on the drawn cell a first start
+with vbn still rising let a 0.8 ns glitch through the mask; r2's source was
+then doubled and r1's gate load shrunk, which gave margins of 5.9, 5.9 and
+4.0 ns and a duty of 50.8 %, 53.0 % and 50.7 % at tt, ss_cold and ff_hot on
+the extracted cell. The path adds about 6 uA at tt. Flip-flops
+of sg13g2_stdcell were tried first (two events, a toggle and a copy
+flip-flop and an XOR); at the benches' step and tolerances they stopped with
+'timestep too small' or toggled on the wrong edge, and only reltol 1e-4,
+at 4.6 times the CPU time, ran them. The path therefore holds no state.
+
+9.4 Stop
+--------
+
+The power-down starts only inside the window W = r2 AND n3 AND NOT n2
+(0.5 T to 0.6 T, right after clk falls). A new cell, aldtick_enable, shifts
+en up to vdd levels and holds en_core in a latch of two thick-oxide NAND
+gates: en_core is set while en is high and reset only while en is low and W
+is high. In the rest state W stays high, so a restart is immediate. enhv
+(en_core AND NOT kick) and enb switch in about 0.3 ns and force the ring's
+holds within about 10 ns, before n3 can fall below its reader's threshold.
+en_core feeds the bias, DAC and mirror 'en' ports at vdd level. The bias
+loses its own slow enable shift; its ports are vdd, vss, en, nbias and kick,
+its injector switch takes en_core and a local inverter makes its enb. In the rest state n1, n3, n5 and r2 are high (r2 held by a
+PMOS from enhv), so clk and clk_out rest low. The design runs at 15 corner
+and phase pairs (en falling 0, 1/5, 2/5, 3/5 and 4/5 of a period after a
+clk_out rising edge) gave every high and low time after en falls at least
+0.996 of its normal value, and clk_out at 0 V while disabled.
+
+9.5 Trim range
+--------------
+
+The new loads slow the ring and the cascode lowers the bias current by
+1.9 %; on the drawn edges cell f(31) at ss_cold fell to 16.13 MHz, below the
+16.25 MHz that the search needs. The bias resistor's rsil is shortened from
+1770 um to 1600 um to centre the range again, which moves every code
+together; f(31) at ss_cold and f(1) at ff_hot then sit about 3.7 % inside
+their bars of 16.25 MHz and 16.0 MHz.
+
+9.6 Benches, rows and measurement
+---------------------------------
+
+Every bench that measures a frequency runs at a time step of at most
+0.25 ns, at which halving the step and tightening reltol tenfold moved each
+figure at tt by less than 0.1 % (a fixed-code point by 0.097 %, the model's
+ring decks by 0.087 %, the calibrate deck by 0.094 % with the same code).
+The calibrate deck measures its 20 cycles 3 us after lock, when a last
+rejected trial has settled. The carry row takes the step magnitude and
+fails a falling step. The rows of the project's own that this work adds are
+listed in the following table, each at tt, ss_cold and ff_hot.
+
+==================  ===========================================  ==================  ===================
+row                 figure                                       limit               bench
+==================  ===========================================  ==================  ===================
+supply_step         worst period against the settled period at   at most 5 %         supply_step
+                    the same vdd, 3.3 V to 2.4 V and back in
+                    1 us, 10 us between, 5 us after
+start_overspeed     shortest period at power-up (en high during  at least 0.9        startup
+                    a 1 us ramp), over the settled period
+restart_overspeed   shortest period after en rises again, over   at least 0.9        powerdown
+                    the settled period
+start_quiet         clk_out at power-up before n1 first swings   at most 0.1 V       startup
+stop_runt           shortest high or low time after en falls at  at least 0.9        sequence
+                    five phases, over its normal value
+stop_rest           clk_out while disabled, from vss             at most 0.1 V       sequence
+duty_cycle          clk_out high share at the trimmed code,      45 % to 55 %        supply
+                    3.0 V, -40 C and 85 C
+clk_levels          clk_out beyond either rail                   at most 0.1 V       supply
+==================  ===========================================  ==================  ===================
+
+The supply_step bench trims at the corner, measures the settled period at
+2.4, 2.7, 3.0 and 3.3 V, and runs the step from the operating point at 3.3 V.
+The sequence bench runs five stops from the operating point at the reset
+code. The startup and powerdown decks, which already run a power-up and a
+restart at the reset code, give the start rows.
+
+9.7 Layout and simulation time
+------------------------------
+
+The squarer's layout is replaced by one of aldtick_edges' vdd-domain part
+(readers, dummy, replica stages and gates), drawn by a Magic Tcl script
+with the ring's stage procedures, since the ring's own block bench loads its
+nodes with it. The down-shift stays in aldtick_level_shifter, which gains
+the standard-cell buffer. aldtick_enable and the bias are not drawn yet.
+
+The new path adds 62 devices to about 190, and one fixed-code point took
+26.8 CPU s in place of 16.7 s at tt and 2.08 times as long at ss_cold. Two
+levers pay for it. The clock's benches simulate the ring from Magic's
+extraction with its parallel fingers merged and its dummies left out
+(``make extracted``: 76 devices become 27, and a fixed-code point took
+12.6 s in place of 16.7 s with the frequency 0.012 % apart). A fixed-code
+point stops once its two skipped and ten measured cycles have passed, in
+place of a fixed 1.6 us. The CPU time of each bench is listed in the
+README.

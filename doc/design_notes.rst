@@ -715,3 +715,318 @@ of hold slack in 109 CPU seconds.
   the post now gives its time as the run's length, says so in its output,
   and the row fails at all three corners. A garbled or missing waveform
   still ends the post with an error.
+
+24. Time step of the frequency benches
+======================================
+
+A simulated ring reads fast at a coarse time step, because most of its time
+points sit at the largest step that the transient allows. Each setting in
+the following table was compared with a run at half the step and reltol
+1e-4, all else equal, at tt. The ring point is the fixed-code deck of
+``aldtick/ringbench.py`` at code 17 and 3.0 V; the model deck is the ring
+fed by the ideal current of code 16; the calibrate deck ran with the logic.
+These are design runs on the working state after commit 95ac40b, with the
+present squarer and level shifter.
+
+=======================  ===================  =============  =============  ========  ===============
+deck                     setting              figure         half step,     change    CPU s (setting
+                                                             reltol/10                / check)
+=======================  ===================  =============  =============  ========  ===============
+ring point               gear, 1 ns           15.9246 MHz    15.7986 MHz    +0.80 %   9.2 / 22.4
+ring point               gear, 0.5 ns         15.8353 MHz    15.7871 MHz    +0.31 %   10.4 / 23.9
+ring point               gear, 0.25 ns        15.7909 MHz    15.7756 MHz    +0.097 %  16.7 / 34.1
+ring point, ss_cold      gear, 0.25 ns        15.9852 MHz    15.9830 MHz    +0.014 %  22.0 / 45.3
+ring point, ff_hot       gear, 0.25 ns        15.9651 MHz    15.9674 MHz    -0.014 %  15.4 / 33.1
+ring point               trap, 0.5 ns         15.7732 MHz    15.7737 MHz    -0.003 %  9.3 / 20.0
+ring point, ss_cold      trap, 0.5 ns         16.0201 MHz    15.9885 MHz    +0.198 %  12.5 / 27.3
+ring point               gear, 1 ns, trtol 1  15.8230 MHz    15.7986 MHz    +0.15 %   19.4 / 22.4
+model ring deck          gear, 0.25 ns        15.5442 MHz    15.5307 MHz    +0.087 %  8.4 / 32.0
+calibrate                gear, 0.25 ns        16.0369 MHz,   16.0218 MHz,   +0.094 %  320 / 657
+                                              code 18        code 18
+=======================  ===================  =============  =============  ========  ===============
+
+Every frequency bench therefore holds its step to 0.25 ns with gear and the
+default tolerances. Trapezoidal integration at 0.5 ns passed at tt but not
+at ss_cold, and a tighter trtol did not pass at 1 ns or 0.5 ns. The start-up
+and power-down decks stay at 1 ns: their figures are times counted in ring
+periods, with a band relative to the same run's own final period, and the
+startup figure moved by 41 ns, less than one period, between 1 ns and
+0.5 ns with reltol 1e-4. They print no frequency.
+
+The calibrate deck measured its 20 cycles 100 ns after lock, so where the
+last trial is rejected it read the clock while the chain was still
+settling. A diagnosis deck at tt that stepped the code from 19 to 18 (the
+search's own last move) read +0.19 % 0.3 us after the change, +0.045 % at
+0.9 us and within 0.01 % from 2.2 us. The deck now measures from 3 us after
+lock and stops 4.5 us after it; lock itself is unchanged (25.21 us at tt).
+At the new step the search at tt ends at code 18 (16.037 MHz, 0.23 %) where
+it ended at code 17 (15.932 MHz, 0.42 %) at 1 ns.
+
+A fixed-code point starts from its operating point, pauses at 0.45 us to
+time its first whole period, and then runs on only for its two skipped and
+ten measured cycles with one period to spare, in place of a fixed 1.6 us.
+On the reach bench at tt that cut 51 s to 33 s with the figures unchanged
+to 0.01 %.
+
+The carry row took the signed largest of its three steps, so a falling
+step (a code that is not monotonic) passed. The deck now prints the
+largest magnitude only when all three steps rise, and otherwise prints the
+steps with its reason and no figure, so the row fails as not measured.
+``tests/test_carry.py`` runs the deck's own lines on known currents,
+falling steps in each place among them.
+
+25. Supply steps
+================
+
+A supply step was run from the operating point at 3.3 V: vdd fell to 2.4 V
+in 1 us, stayed 10 us and rose back in 1 us, at code 17 and tt, and every
+clk_out period was compared with the settled period at its own mean vdd
+(interpolated between fixed-code points at 2.4, 2.7, 3.0 and 3.3 V). Before
+the change the periods stretched by up to 36.6 % after the fall and shrank
+by up to 20.1 % after the rise, while the settled error at 2.4 V was under
+1 %. Diagnosis runs replaced one part at a time with an ideal element, at
+0.5 ns, on the prototype cells of the design runs after commit 95ac40b. The
+worst errors are shown in the following table.
+
+===============================================  ========  ========  ========  ========  =========  =========
+part replaced (diagnosis)                        fall,     after     rise,     after     100 ns     after
+                                                 during    fall      during    rise      fall       it
+===============================================  ========  ========  ========  ========  =========  =========
+none                                             +23.3 %   +36.6 %   -18.0 %   -20.1 %   +8.9 %     +50.9 %
+ideal current into nbias (bias removed)          +1.6 %    +1.0 %    -1.7 %    -1.0 %    +9.4 %     +2.8 %
+copy of MN2's current in place of MP3            +9.3 %    +17.0 %   -8.4 %    -9.5 %    +3.3 %     +23.6 %
+copy of the DAC current in place of MPO          +25.1 %   +37.1 %   -19.2 %   -20.1 %   not run    not run
+copy of the output leg in place of MPO2          +27.5 %   +37.7 %   -19.6 %   -20.2 %   not run    not run
+ideal current into the vbn diode                 +1.2 %    +0.5 %    -1.2 %    -0.8 %    +8.7 %     +1.6 %
+vbn held by a source                             +1.0 %    +0.5 %    -0.9 %    -0.2 %    +7.5 %     +0.5 %
+cascode on MN2, nbias hold                       +2.2 %    +1.6 %    -2.0 %    -1.5 %    +9.1 %     +4.6 %
+===============================================  ========  ========  ========  ========  =========  =========
+
+The bias core is the whole error. MN2's drain junction and gate-drain
+overlap put about 0.9 pF from pgate to ground, so during a fall MP1 carries
+MN2's current less C dV/dt: at 3.5 us MP3 gave 3.23 uA while MN2 carried
+4.06 uA. pgate then lags vdd by 0.13 V, which lowers MP3's copy and, through
+MP2, the core's own current (vres fell from 59.6 mV to 46.3 mV). The
+mirror's own PMOS gates add nothing measurable. What is left with an ideal
+bias is the ring's own trip point, which moves with vdd while the falling
+node slews at about 0.12 V/ns: about 0.75 % at 0.9 V/us and 7.5 % at
+9 V/us.
+
+A cascode (MNc) on MN2, with its gate from a diode (MN1c) stacked on MN1
+in MP2's branch, leaves pgate with MNc's small drain, so it follows vdd
+through the PMOS gates. It also takes MN2's output conductance out of the
+loop: the bias current moved from 4.629 uA to 4.712 uA over 2.4 V to 3.6 V
+at tt before and from 4.589 uA to 4.601 uA after. A capacitor from pgate to
+vdd would have needed more than 10 pF of cap_cmim to do as well and was not
+simulated.
+
+Between 3.3 V and 3.6 V the ring cell itself speeds up. From an ideal
+current (diagnosis) it moved from -0.47 % to +0.35 % at tt and from +0.77 %
+to +1.92 % at ff_hot relative to 3.0 V, while n1's rise shortened from
+2.92 ns to 2.66 ns and its fall to the trip point by 1.5 % to 2 %, and the
+chain added about 0.8 % in current. At ff_hot the two add up to the +2.99 %
+at 3.6 V that misses the 2.5 % stretch aim.
+
+26. Start overshoot
+===================
+
+After every enable the clock ran fast for about 1.5 us: at 3.0 V and the
+reset code the shortest period was 0.52 of the settled one at tt, 0.36 at
+ss_cold and 0.78 at ff_hot from a 1 us supply ramp, and 0.43, 0.32 and 0.60
+after an enable (design runs at 0.5 ns on the prototype cells). The
+injector pulled pgate 0.40 V to 0.56 V past its settled level, MP3 then
+drove up to 3.9 times its final current into nbias for about 0.5 us, and
+the overdrive travelled down the chain to vbn, which ended 8 % to 26 % high
+and discharged through its diode in about 1.5 us. The core's own current
+overshot only 6 % to 36 %.
+
+MNkh holds nbias at vss while the injector runs, so the chain starts from a
+settled bias. A weaker injector also removed the overshoot but made the
+start 5.6 us long at tt, and injection into ngate did not start the core
+once the cascode was in. The hold alone delayed the first full swing of the
+ring to 5.30 us at ss, 85 C and 2.4 V (review finding U1 of the design
+review record, section 6), because the slow core started late and nbias and
+vbn then settled one after the other.
+
+The nbias hold and the ring's holds made a start depend on when the
+injector stops. Three changes to the bias followed the review (section 6
+of the design review record). The injector (MNinj) grew from 0.3 um / 4 um
+to 0.5 um / 1 um, so the core starts sooner while the hold keeps the
+overdrive from the chain; 1 um / 1 um overshot at ff_hot after an enable
+(shortest period 0.942 of the settled one). kick, the injector's gate, now
+also keeps the ring's and the mirror's holds engaged (aldtick_enable), so
+the ring rests in its defined state until the bias is up; on a fast supply
+ramp the leaker that raises kick conducts only above about 1.5 V, so a
+0.6 pF capacitor (Cb) from vdd to kick makes kick follow the ramp from the
+start. After a stop the leaker alone left kick half way up for
+microseconds, and the enable cell's gates that read it drew up to 10 uA; a
+PMOS (MPkoff) from en now pulls kick up as soon as the bias is disabled.
+Design runs of the bias on a stand-in of the enable cell (0.25 ns, a 1 us
+supply ramp with en high, code 18) gave the first full swing of the ring
+and the settled period (within 2 %) at the times in the following table.
+
+=========================  ==========  =========  ==============  =========
+point                      full swing  settled    shortest period vres at
+                                                  / settled       the end
+=========================  ==========  =========  ==============  =========
+tt                         2.48 us     2.62 us    0.990           58.7 mV
+ss_cold                    2.87 us     3.12 us    0.996           46.8 mV
+ff_hot                     2.23 us     2.34 us    0.992           69.5 mV
+ss, 85 C, 2.4 V, wcs       3.09 us     3.42 us    0.996           68.4 mV
+ff, -40 C, 3.0 V, bcs      2.15 us     2.26 us    0.993           48.0 mV
+tt, 27 C, 2.4 V, wcs       2.85 us     3.09 us    0.995           58.1 mV
+=========================  ==========  =========  ==============  =========
+
+27. Clock output path
+=====================
+
+A node of the ring rises sharply through its PMOS and falls as a ramp, and
+the next stage switches when the ramp reaches the trip depth, so the rising
+edges of n1, n3, n5, n2 and n4 lie T/5 apart while every falling crossing
+moves with the threshold that reads it. The squarer read one falling ramp of
+n5 at 0.52 vdd, and clk_out was high for 72 % of the period at tt, 66 % at
+ss_cold and 82 % at ff_hot. Its thick-oxide output inverter on vdd_logic
+also kicked clk_out to -0.17 V and +1.32 V at tt.
+
+aldtick_edges makes the clock from two sharp events half a period apart:
+n1 rising, and the rise of r2, the second of two replica stages that read
+n5 (rising at 0.4 T). r1 runs at 2/3 of the stage current with a small gate
+load, so it falls to the trip depth in about half a stage's fall time, and
+r2 rises when r1 trips it. clk = n1 AND NOT (r2 AND
+n3), from small readers (a 0.5 um PMOS against a current-limited NMOS, so
+that their trip is a fixed step below vdd) and two NOR gates. The term
+r2 AND n3 masks n1's slow fall (n3 is high from 0.2 T to 0.8 T) and r2's
+own slow fall (n3 is low from 0.8 T to 1.2 T). Both timing edges pass one
+reader and one NOR gate. A standard-cell buffer after the thick-oxide down
+shift drives clk_out, so it stays within a few tens of millivolts of its
+rails. Each ring node carries one reader input: readers on n1, n2 and n3, a
+dummy on n4 and r1 on n5.
+
+Candidates that were tried and dropped:
+
+* Two events into sg13g2_stdcell flip-flops (one toggling on n1 rising, one
+  copying it at the half event) and an XOR. The duty came out at 46.6 % to
+  51.8 %, but at 0.25 ns, gear and reltol 1e-3 every deck with a flip-flop
+  stopped with "timestep too small" or toggled on the wrong edge (a toggle
+  output at 64, 129, 258 and 516 ns in place of 128.6 ns); only reltol
+  1e-4, at 4.6 times the CPU time, ran them. The path therefore holds no
+  state of the ring's clock.
+* A threshold on one falling ramp, with the squarer's trip moved: half the
+  period needs a crossing about 0.4 V below vdd at tt, and its time then
+  moves with the trip depth and the rise share at every corner.
+* A replica r1 at twice the stage current and the full node load: the event
+  pair gave 46.6 % at ff_hot, and a lighter r1 pull-up glitched there (clk
+  high for 39 % to 93 % of single periods).
+
+Design runs of the first built path (schematic edges and enable cells,
+prototype bias, 0.25 ns) gave a duty of 49.7 % to 52.8 % at tt, ss_cold,
+ff_hot and tt at -40 C and 85 C, and up to 53.5 % at ss, 85 C and 2.4 V.
+Its tightest masking margin was r2 reading low 2.4 ns before n3 reads high
+at ff_hot (2.1 ns at code 31, 2.2 ns to 2.8 ns over six mismatch samples).
+r2 then had a third of the stage current, so its fall took about as long as
+a stage's, and on the drawn cell at a first start at ff_hot, with vbn still
+rising, r2 fell 22 ns after r1 rose: the mask rose and fell again while n1
+was high, and clk carried a 0.8 ns low glitch that the down shift happened
+to filter. Fixed-code runs on the extracted cell at the calibrated codes
+gave the margin and duty of the following table for r2's source and r1's
+gate load.
+
+======================================  ==========  ==========  ==========
+r2 source, r1 load                      tt          ss_cold     ff_hot
+======================================  ==========  ==========  ==========
+4u/4u x1, 2.65u/0.5u (first build)      2.6 ns,     3.7 ns,     under 1 ns,
+                                        51.9 %      54.1 %      51.3 %
+8u/4u x2, 1.8u/0.5u                     5.6 ns,     5.8 ns,     3.6 ns,
+                                        51.9 %      54.4 %      51.7 %
+8u/4u x2, 1u/0.5u (built)               5.9 ns,     5.9 ns,     4.0 ns,
+                                        50.8 %      53.0 %      50.7 %
+12u/4u x3, 1.8u/0.5u                    6.5 ns,     6.3 ns,     4.8 ns,
+                                        53.1 %      55.3 %      52.8 %
+======================================  ==========  ==========  ==========
+
+A larger current in r2 deepens r2's own trip, which raises the duty, and the
+smaller load on r1 brings it back.
+
+The operating point of a fixed-code deck diverged at ff, -40 C (every node
+not a number after gmin and source stepping), with the readers' long
+pull-down devices as the part that bisection isolated; no node lacks a DC
+state. The benches set the clock path's and the enable latch's nodes by
+.ic together with the ring's (``aldtick/ringbench.py``, running_levels),
+after which every fixed-code point converged at the six process and
+temperature ends at 2.4 V, 3.0 V and 3.6 V.
+
+28. Stop
+========
+
+When en fell, the bias's slow enable shift and the ring's holds forced the
+nodes at whatever phase they were in. With en falling at 3/5 and 4/5 of a
+period after a clk_out rise, the last low pulse was cut to 11.3 ns and
+14.5 ns, and clk_out rested high.
+
+aldtick_enable now decides when the power-down starts. It shifts en up to
+vdd levels and holds en_core in a latch of two thick-oxide NAND gates, set
+while en is high and reset only while en is low inside the window W =
+r2 AND n3 AND NOT n2 (0.5 T to 0.6 T, right after clk falls). enhv and enb
+switch in about 0.3 ns and force the holds within about 10 ns, before n3
+can fall to its reader's threshold, and in the rest state n1, n3, n5 and r2
+are high, so clk and clk_out rest low. In the rest state W stays high, so a
+restart is immediate. The bias takes en_core and makes its own enb, and
+its injector switch takes en_core.
+
+Design runs at the three corners with en falling 0, 1/5, 2/5, 3/5 and 4/5
+of a period after a clk_out rise gave every high and low time after en
+falls at least 0.996 of its normal value and clk_out at 0 V while disabled.
+A sweep of en's fall across the end of W in steps of 0.1 ns to 0.5 ns found
+no time under 0.994 of normal, and en pulses low for 15 ns and 60 ns ended
+in a clean restart.
+
+29. Simulation time of the clock path
+=====================================
+
+The clock path added about 60 devices to the clock, and a fixed-code point
+of 1.6 us at 0.25 ns took 26.8 CPU s in place of 16.7 s at tt and 2.08
+times as long at ss_cold; the matrix load, the devices' own evaluation, was
+85 % of the run. The ring's flat extraction held 76 devices, of which 17
+were dummies with every terminal on vss and the rest single fingers of 3
+sources, 27 diode fingers and the like. ``aldtick/merge.py`` merges
+parallel fingers into one device of the summed width and finger count and
+leaves the dummies out (27 devices remain), and the clock's benches take
+that netlist through signoff's ``extracted`` key. At tt and code 17 a
+fixed-code point then took 12.6 s in place of 16.7 s, and its frequency
+moved by 0.012 %. A fixed-code point also stops once its measured cycles
+have passed. The same deck with the ngspice options ``bypass``, ``klu`` or a
+tighter chgtol ran within 3 % of its time, so those were left out.
+
+30. Failures met in the clock path and its benches
+==================================================
+
+* signoff's LVS refused the edges cell's sheet while it held its wire
+  estimates, which are ideal capacitors. A drawn cell carries its extracted
+  wiring instead, so the sheet has none.
+* The edges cell's first layout ran a metal-2 gate line 0.3 um beside the
+  reader's drain line, which gave each ring node 0.93 fF to its own reader
+  output, and channel tracks at a 0.6 um pitch coupled r1 to r2 by 2.3 fF.
+  Each ring input is now one metal-4 line between its two gates, and the
+  tracks are 1 um apart.
+* The guard ring's thick oxide came within 0.62 um of the top limiter,
+  where a 0.01 um step between the generator's and Magic's marker broke
+  TGO.e. The ring's left side moved out 0.3 um.
+* The trim range fell short after the edges cell was drawn: its wiring
+  (1.6 fF on each ring input, 5 fF to 7 fF on r1, r2 and the readers'
+  outputs, against 1 fF to 2 fF estimated) slowed the ring, and f(31) at
+  ss_cold read 16.13 MHz. rsil went from 1692 um to 1600 um, after which it
+  read 16.85 MHz.
+* The first cap from vdd to kick was a cap_cmim, whose model holds a 55 mohm
+  series resistor. Its internal node stalled the transient whenever a run
+  resumed after a stop ("timestep too small", trouble with node vdd), so
+  every fixed-code point and the supply step failed in some runs. A
+  thick-oxide gate capacitor took its place, and the start-up deck at 1 ns
+  still failed at 4.8 us at tt until a 10 kohm rppd was put between it and
+  vdd; without the capacitor, at a 0.5 ns step, or with tighter voltage and
+  current tolerances the deck also ran through.
+* The reach bench at ss_cold timed out at its 3-minute bound while the
+  machine ran eight benches at once: three fixed-code points at ss_cold take
+  about 40 s each on an idle core. Its bound is now 5 minutes.
+* The powerdown deck's idle current is a few picoamperes, which signoff took
+  for a figure printed without its prefix; the bench lists it as printed as
+  it is.

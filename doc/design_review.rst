@@ -454,3 +454,146 @@ The following case was found while the logic bench was built.
      - Open. The datasheet asks for a reference without gaps during a
        search (section 9). Pauses of 2 us and 8 us end with err.
      - logic bench ``ref_pause_*`` (2 us and 8 us only)
+
+6. The clock in time
+====================
+
+The clock was run in time at the codes that calibrate picks, and the
+following faults were found. None of them shows in a static row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - T1
+     - vdd falling from 3.3 V to 2.4 V in 1 us stretched single periods by
+       up to 37 % for about 1.5 us at tt, and the rise back shortened them
+       by 20 %. The bias core's pgate lagged vdd through about 0.9 pF of
+       MN2's drain to ground (design notes, section 25).
+     - high
+     - Cascode MNc on MN2, its gate from a diode stacked on MN1.
+     - ``supply_step`` at three corners: present
+   * - T2
+     - After every enable the clock ran up to 3.1 times its settled
+       frequency for about 1.5 us: the injector's overdrive of pgate
+       travelled down the chain to vbn (design notes, section 26).
+     - high
+     - MNkh holds nbias while the injector runs; the injector is stronger,
+       and kick keeps the ring held until the bias is up.
+     - ``start_overspeed`` (startup) and ``restart_overspeed`` (powerdown)
+       at three corners: present
+   * - T3
+     - en falling at 3/5 or 4/5 of a period cut the last low pulse to
+       11.3 ns or 14.5 ns, and clk_out rested high.
+     - medium
+     - aldtick_enable starts the power-down only inside the window after
+       clk falls; clk_out rests low.
+     - ``stop_runt`` and ``stop_rest`` at five phases and three corners:
+       present
+   * - T4
+     - clk_out was high for 66 % to 82 % of the period, and its shape moved
+       with the corner.
+     - medium
+     - aldtick_edges times the clock by two sharp ring events half a period
+       apart; no state element (design notes, section 27).
+     - ``duty_cycle`` at three corners and both temperature ends: present
+   * - T5
+     - The calibrate deck's frequencies read 0.85 % fast at its 1 ns step,
+       the fixed-code benches 0.28 % at 0.5 ns, and the deck measured
+       100 ns after the last code change.
+     - medium
+     - Every frequency bench holds its step to 0.25 ns (the ring block
+       bench 0.125 ns); the calibrate deck measures from 3 us after lock
+       (design notes, section 24).
+     - convergence table of the design notes, section 24: present
+   * - T6
+     - clk_out swung from -0.23 V to 1.29 V on a 1.08 V logic supply: the
+       thick-oxide output inverter kicked it past the rails.
+     - low
+     - A standard-cell buffer after the down shift drives clk_out.
+     - ``clk_levels`` at three corners and both temperature ends: present
+   * - T7
+     - The frequency rose 1.3 % to 3.0 % from 3.3 V to 3.6 V in every
+       supply sweep, which is the whole miss of the 2.5 % stretch at ff.
+     - low
+     - The cascode halves the chain's share; the ring cell's own rise
+       above 3.3 V stays (design notes, section 25). The sweep has a point
+       at 3.45 V.
+     - ``supply_deviation`` and its stretch row: present
+   * - T8
+     - The carry row took the signed largest step, so a falling step of
+       any size passed.
+     - medium
+     - The deck prints the largest magnitude only when all three steps
+       rise; otherwise the row fails as not measured.
+     - ``tests/test_carry.py``: present
+
+The plan of these fixes (architecture, section 9) was given with the
+specification to one reviewer who had no part in it. It worked by short
+transient runs of the plan's netlists at the benches' settings. Its
+findings and what was done are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - With nbias held while the injector runs, the ring first swung fully
+       at 5.30 us from a 1 us ramp at ss, 85 C and 2.4 V, over the 5 us
+       limit, and at 4.63 us at ss_cold.
+     - high
+     - Stronger injector (0.5 um / 1 um), so the core starts sooner while
+       the hold keeps its overdrive from the chain.
+     - ``startup`` at three corners: present; ``make crossings`` (ss,
+       85 C) outside CI
+   * - U2
+     - During a first start with en high, clk_out was high for 3.7 us
+       before the ring ran: the ring's holds were released while vbn was
+       still near 0 V.
+     - medium
+     - kick keeps the ring's and the mirror's holds engaged until the
+       bias is up; a gate capacitor from vdd makes kick follow a fast
+       ramp.
+     - ``start_quiet`` (startup) at three corners: present
+   * - U3
+     - The fixed-code decks failed at their first time point at ff,
+       -40 C, so the supply rows could not be run at that temperature end.
+     - medium
+     - The benches set the clock path's and the latch's nodes by .ic with
+       the ring's (design notes, section 27).
+     - ``supply`` at ff, -40 C: present
+   * - U4
+     - The CPU budget was not shown to close: a fixed-code point cost 2.08
+       times as much at ss_cold with the new path, and the two new benches
+       are long transients.
+     - medium
+     - The ring's extraction is merged per finger and the fixed-code
+       points stop after their measured cycles; the README gives each
+       bench's CPU time.
+     - README, section 4: present
+   * - U5
+     - The trim aim of 3 % inside each bar could not be met with a lower
+       bar of 15.75 MHz, and a 5 % shorter rsil put the range off centre.
+     - low
+     - The fast bar is f(1) at most 16.0 MHz, against which both ends can
+       sit about 3.6 % inside. rsil was set from the reach runs to
+       1600 um.
+     - ``trim_reach_slow``, ``trim_reach_fast``: present
+   * - U6
+     - A step from 3.6 V at ff_hot gave +2.89 % / -2.60 %, over the 2.5 %
+       aim, and the static deviation at ff is 2.5 % or more at both
+       temperature ends.
+     - low
+     - Inside the 5 % limit. The step row starts at 3.3 V; the stretch
+       row is reported as it stands.
+     - ``supply_deviation_stretch``: printed

@@ -6,7 +6,7 @@ S {}
 E {}
 T {--------------------------------------------
 aldtick_level_shifter.sch
-Squarer output to vdd_logic clock
+Edges clock down to vdd_logic levels
 --------------------------------------------} -400 -620 0 0 0.3 0.3 {}
 T {First typed out by a placement script, edited as a sheet since.} -400 -660 0 0 0.2 0.2 {}
 C {iopin.sym} -380 -420 0 0 {name=p1 lab=vdd_logic}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 20 -210 0 1 {name=l5 lab=x}
 C {lab_pin.sym} 20 -150 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 20 -180 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -20 -180 0 0 {name=l8 lab=in}
-T {Full vdd gate drive, small to keep the squarer load low} 110 -205 0 0 0.18 0.18 {}
+T {Full vdd gate drive, small to keep the clk load low} 110 -205 0 0 0.18 0.18 {}
 T {--------------------------------------------
 Output inverter
 --------------------------------------------} 560 -460 0 0 0.25 0.25 {}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 600 -330 0 1 {name=l9 lab=vdd_logic}
 C {lab_pin.sym} 600 -270 0 1 {name=l10 lab=out}
 C {lab_pin.sym} 600 -300 0 1 {name=l11 lab=vdd_logic}
 C {lab_pin.sym} 560 -300 0 0 {name=l12 lab=x}
-T {Edges under 0.5 ns into sg13g2_buf_1 at 1.08 V} 690 -325 0 0 0.18 0.18 {}
+T {Edges under 0.5 ns into the sg13g2_buf_1 that drives clk_out} 690 -325 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 580 -180 0 0 {name=M2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -210 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 600 -150 0 1 {name=l14 lab=vss}

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 # =============================================================================
 # write_core.py
-# Writes the trim DAC, mirror and ring schematics
+# Writes the core schematics
 # =============================================================================
-"""The three core sheets are regular arrays of unit devices, so they are typed
-out here rather than drawn. Edit the sizes below and run `make schematics`."""
+"""The trim DAC, mirror and ring sheets are regular arrays of unit devices, and
+the clock path sheets (aldtick_edges, aldtick_enable) are small gate lists, so
+all five are typed out here rather than drawn. Edit the sizes below and run
+`make schematics`."""
 
 from pathlib import Path
 
@@ -35,6 +37,27 @@ VBN_DIODE        = ("36u", "6.5u", 9)  # three in series
 RING_LOAD        = ("2.65u", "2.6u")   # thick-oxide NMOS gate
 HOLD             = ("0.5u", "0.45u")  # power-down devices
 HOLD_PMOS        = ("0.5u", "0.4u")
+
+REPLICA_PULLUP   = ("0.5u", "0.4u")
+REPLICA_SOURCE   = ("8u", "4u", 2)    # two ring source fingers
+REPLICA_SWITCH   = ("0.3u", "0.45u")
+REPLICA_LOAD     = ("1u", "0.5u")     # sets the clock's duty
+SECOND_PULLUP    = ("1u", "0.4u")
+SECOND_SOURCE    = ("8u", "4u", 2)    # two ring source fingers
+SECOND_SWITCH    = ("0.5u", "0.45u")
+READER_PMOS      = ("0.5u", "0.4u")
+READER_NMOS      = ("0.3u", "0.45u")
+READER_LIMIT     = ("0.3u", "10u")
+GATE_PMOS        = ("2u", "0.4u")
+GATE_NMOS        = ("0.5u", "0.45u")
+
+LOGIC_PMOS       = ("1u", "0.4u")
+LOGIC_NMOS       = ("0.5u", "0.45u")
+LATCH_NMOS       = ("1u", "0.45u")
+SHIFT_NMOS       = ("2u", "0.45u")
+SHIFT_PMOS       = ("0.5u", "1u")
+HOLD_DRIVE       = (("2u", "0.4u"), ("1u", "0.45u"))   # enhv and enb, about 100 fF of hold gates
+CORE_DRIVE       = (("2u", "0.4u"), ("1u", "0.45u"))   # en_core, about 0.5 pF of switch gates
 
 
 def width(unit, count):
@@ -71,6 +94,32 @@ class Sheet:
         self.label(x - 20, y, gate)
         if note:
             self.text(note, x + 60, y - 45)
+
+    def capacitor(self, name, x, y, net, value, note="wire estimate"):
+        self.lines.append(f'C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value} footprint=1206 '
+                          f'device="wire estimate"}}')
+        self.label(x, y - 30, net, 1)
+        self.label(x, y + 30, "vss", 1)
+        if note:
+            self.text(note, x + 40, y - 10)
+
+    def inverter(self, name, x, y, output, input, pmos, nmos, supply="vdd", note=None):
+        self.mos("pmos", f"MP{name}", x, y, output, input, supply, supply, pmos, note=note)
+        self.mos("nmos", f"MN{name}", x, y + 100, output, input, "vss", "vss", nmos)
+
+    def nand(self, name, x, y, output, a, b, pmos, nmos, note=None):
+        middle = f"s{name.lower()}"
+        self.mos("pmos", f"MP{name}a", x, y, output, a, "vdd", "vdd", pmos, note=note)
+        self.mos("pmos", f"MP{name}b", x + 200, y, output, b, "vdd", "vdd", pmos)
+        self.mos("nmos", f"MN{name}a", x, y + 100, output, a, middle, "vss", nmos)
+        self.mos("nmos", f"MN{name}b", x, y + 200, middle, b, "vss", "vss", nmos)
+
+    def nor(self, name, x, y, output, a, b, pmos, nmos, note=None):
+        middle = f"s{name.lower()}"
+        self.mos("pmos", f"MP{name}a", x, y, middle, a, "vdd", "vdd", pmos, note=note)
+        self.mos("pmos", f"MP{name}b", x, y + 100, output, b, middle, "vdd", pmos)
+        self.mos("nmos", f"MN{name}a", x, y + 200, output, a, "vss", "vss", nmos)
+        self.mos("nmos", f"MN{name}b", x + 200, y + 200, output, b, "vss", "vss", nmos)
 
     def write(self, name):
         (HERE / f"{name}.sch").write_text(HEADER + "\n".join(self.lines) + "\n")
@@ -194,7 +243,97 @@ def ring():
     sheet.write("aldtick_ring")
 
 
+# -----------------------------------------------------------------------------
+# Edges: clk = n1 AND NOT (r2 AND n3) in the vdd domain
+# -----------------------------------------------------------------------------
+def edges():
+    sheet = Sheet("aldtick_edges", "Clock from two sharp ring edges, vdd levels")
+    sheet.ports([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "enhv"), ("iopin", "vbn"),
+                 *[("ipin", f"n{stage}") for stage in range(1, 6)],
+                 ("opin", "clk"), ("opin", "mask"), ("opin", "n2_n")])
+
+    sheet.text(f"{RULE}\nReplica half stage\n{RULE}", 0, -600, 0.25)
+    source_w, source_l, source_fingers = REPLICA_SOURCE
+    sheet.mos("pmos", "MR1P", 0, -400, "r1", "n5", "vdd", "vdd", REPLICA_PULLUP,
+              note="small: n5 sees one reader's load")
+    sheet.mos("nmos", "MR1S", 0, -300, "r1", "vbn", "m1", "vss", (source_w, source_l), source_fingers,
+              note="2/3 of the stage current: r1 falls at twice the ring's slope")
+    sheet.mos("nmos", "MR1W", 0, -200, "m1", "n5", "vss", "vss", REPLICA_SWITCH)
+    sheet.mos("pmos", "MR1H", 300, -400, "r1", "enhv", "vdd", "vdd", HOLD_PMOS, note="holds r1 high when off")
+    sheet.mos("nmos", "MR1C", 300, -300, "vss", "r1", "vss", "vss", REPLICA_LOAD,
+              note="gate load, its length trims the duty")
+
+    source_w, source_l, source_fingers = SECOND_SOURCE
+    sheet.mos("pmos", "MR2P", 700, -400, "r2", "r1", "vdd", "vdd", SECOND_PULLUP)
+    sheet.mos("nmos", "MR2S", 700, -300, "r2", "vbn", "m2", "vss", (source_w, source_l), source_fingers,
+              note="2/3 of the stage current and no gate load, so r2 reads low well before n3 rises")
+    sheet.mos("nmos", "MR2W", 700, -200, "m2", "r1", "vss", "vss", SECOND_SWITCH)
+    sheet.mos("pmos", "MR2H", 1000, -400, "r2", "enhv", "vdd", "vdd", HOLD_PMOS,
+              note="holds r2 high when off, so clk rests low")
+
+    sheet.text(f"{RULE}\nReaders\n{RULE}", 0, 0, 0.25)
+    for index, (node, output) in enumerate((("n1", "n1_n"), ("n2", "n2_n"), ("n3", "n3_n"), ("r2", "r2_n"))):
+        x, tag = 400 * index, str(index + 1)
+        sheet.mos("pmos", f"MQ{tag}P", x, 200, output, node, "vdd", "vdd", READER_PMOS,
+                  note="trip a fixed step below vdd" if index == 0 else None)
+        sheet.mos("nmos", f"MQ{tag}N", x, 300, output, node, f"l{tag}", "vss", READER_NMOS)
+        sheet.mos("nmos", f"MQ{tag}L", x, 400, f"l{tag}", "vdd", "vss", "vss", READER_LIMIT,
+                  note="long pull-down sets the trip" if index == 0 else None)
+    sheet.mos("pmos", "MD4P", 1600, 200, "vdd", "n4", "vdd", "vdd", READER_PMOS,
+              note="dummy reader: n4 loaded as n1 to n3")
+    sheet.mos("nmos", "MD4N", 1600, 300, "vss", "n4", "vss", "vss", READER_NMOS)
+
+    sheet.text(f"{RULE}\nMask and clock\n{RULE}", 0, 600, 0.25)
+    sheet.nor("M", 0, 800, "mask", "r2_n", "n3_n", GATE_PMOS, GATE_NMOS, note="mask = r2 AND n3")
+    sheet.nor("C", 600, 800, "clk", "n1_n", "mask", GATE_PMOS, GATE_NMOS, note="clk = n1 AND NOT mask")
+
+    sheet.write("aldtick_edges")
+
+
+# -----------------------------------------------------------------------------
+# Enable: en up to vdd, stop latch and power-down drivers
+# -----------------------------------------------------------------------------
+def enable():
+    sheet = Sheet("aldtick_enable", "Enable latch and power-down drivers at vdd levels")
+    sheet.ports([("iopin", "vdd"), ("iopin", "vdd_logic"), ("iopin", "vss"), ("ipin", "en"), ("ipin", "kick"),
+                 ("ipin", "mask"), ("ipin", "n2_n"), ("opin", "en_core"), ("opin", "enhv"), ("opin", "enb")])
+
+    sheet.text(f"{RULE}\nUp shift\n{RULE}", 0, -600, 0.25)
+    sheet.inverter("I", 0, -400, "en_n", "en", LOGIC_PMOS, LOGIC_NMOS, supply="vdd_logic")
+    sheet.mos("nmos", "MUN1", 400, -300, "up_n", "en", "vss", "vss", SHIFT_NMOS,
+              note="wide: 1.08 V of gate drive at ss, -40 C")
+    sheet.mos("nmos", "MUN2", 700, -300, "up", "en_n", "vss", "vss", SHIFT_NMOS)
+    sheet.mos("pmos", "MUP1", 400, -400, "up_n", "up", "vdd", "vdd", SHIFT_PMOS, note="weak, so the inputs win")
+    sheet.mos("pmos", "MUP2", 700, -400, "up", "up_n", "vdd", "vdd", SHIFT_PMOS)
+
+    sheet.text(f"{RULE}\nStop window and latch\n{RULE}", 0, -100, 0.25)
+    sheet.nand("W", 0, 100, "window_n", "mask", "n2_n", LOGIC_PMOS, LATCH_NMOS,
+               note="W = r2 AND n3 AND NOT n2, 0.5 T to 0.6 T")
+    sheet.nand("A", 500, 100, "hold_n", "core", "window_n", LOGIC_PMOS, LATCH_NMOS,
+               note="resets only inside W")
+    sheet.nand("B", 1000, 100, "core", "up_n", "hold_n", LOGIC_PMOS, LATCH_NMOS,
+               note="set while en is high")
+
+    sheet.text(f"{RULE}\nDrivers\n{RULE}", 0, 450, 0.25)
+    sheet.inverter("D1", 0, 650, "core_n", "core", LOGIC_PMOS, LOGIC_NMOS, note="keeps the latch node light")
+    core_p, core_n = CORE_DRIVE
+    sheet.inverter("D2", 400, 650, "en_core", "core_n", core_p, core_n,
+                   note="slow edges into the switch gates are harmless")
+    hold_p, hold_n = HOLD_DRIVE
+    sheet.nor("H", 800, 650, "enhv", "core_n", "kick", hold_p, hold_n,
+              note="holds stay on until the bias's injector stops")
+    sheet.inverter("D3", 1300, 650, "enb", "enhv", hold_p, hold_n)
+
+    sheet.text(f"{RULE}\nWire estimates\n{RULE}", 0, 1000, 0.25)
+    for index, net in enumerate(("up", "up_n", "window_n", "hold_n", "core", "core_n")):
+        sheet.capacitor(f"C{index + 1}", 200 * index, 1150, net, "2f", note=None)
+
+    sheet.write("aldtick_enable")
+
+
 if __name__ == "__main__":
     trim_dac()
     mirror()
     ring()
+    edges()
+    enable()

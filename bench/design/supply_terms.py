@@ -71,7 +71,7 @@ vsupply vdd 0 {vdd}
 vhigh enhv 0 {vdd}
 iref vdd vbn {STAGE_CURRENT}
 xring vdd 0 enhv 0 vbn n1 n2 n3 n4 n5 aldtick_ring
-xsquarer vdd 0 n5 square aldtick_squarer
+xedges vdd 0 enhv vbn n1 n2 n3 n4 n5 clk mask n2_n aldtick_edges
 .ic v(n1)={vdd} v(n2)=0 v(n3)={vdd} v(n4)=0 v(n5)={vdd}
 .control
 tran 0.5n 1.6u
