@@ -141,11 +141,24 @@ test: pytest layout-rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks first, each on its own, then the whole clock
+# Every configuration side by side, each into its own log; the logs are
+# printed after all have ended, the drawn blocks first, then the whole clock.
+# A run that leaves no exit code counts as failed.
+SIGNOFF_LOGS := build/signoff-logs
 signoff: all
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS); \
+	for config in $(BLOCKS:%=signoff/%.toml) $(CONFIG); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; \
+	wait; \
 	status=0; \
-	for block in $(BLOCKS); do $(SIGNOFF) run signoff/$$block.toml || status=1; done; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	for config in $(BLOCKS:%=signoff/%.toml) $(CONFIG); do \
+	  name=$$(basename $$config .toml); \
+	  cat $(SIGNOFF_LOGS)/$$name.log; \
+	  [ "$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
 	exit $$status
 
 clean:

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .ringbench import clock_lines
+from .ringbench import clock_lines, path_levels
 from .waveform import WaveformError
 
 STAGES            = 5
@@ -227,8 +227,10 @@ def deck(conditions, code, vdd, temp, name):
         f"vhold5 xdut.n5 0 {vdd:g}",
         "vvbn vbn_hold 0 0",
         "rvbn vbn_hold xdut.vbn 1e15 noisy=0",
-        f".nodeset v(xdut.xenable.core)={vdd:g} v(xdut.en_core)={vdd:g} v(xdut.enhv)={vdd:g} v(xdut.enb)=0"
-        " v(xdut.kick)=0",
+        # Without the clock path's levels the second operating point diverged
+        # at ss_cold (design notes, section 30)
+        ".nodeset " + " ".join(f"v(xdut.{node})={level}" for node, level in path_levels(vdd).items())
+        + " v(xdut.kick)=0",
         ".control",
         "set num_threads=1",
         "set sqrnoise",

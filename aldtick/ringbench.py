@@ -20,7 +20,11 @@ STEP = 0.25e-9
 STOP = 1.6e-6
 SKIP = 2
 CYCLES = 10
-FIRST_LOOK = 0.45e-6
+# A point whose frequency can be guessed runs for SKIP + CYCLES + 2 periods
+# of a clock 15 % slower than the guess; one that can't runs to STOP.
+MARGIN = 0.85
+# Frequency against the trim ratio (85 + code) / (116 - code), for guesses only
+GUESS_EXPONENT = 0.77
 PROBES = ("n1", "clk_out")
 
 
@@ -87,6 +91,15 @@ def clock_lines(title, header, netlist, code, vdd, temp, vdd_logic, options=()):
     return lines
 
 
+def path_levels(vdd):
+    """Levels of the clock path and the enable latch that go with a running
+    ring whose n1, n3 and n5 are high and n2 and n4 low."""
+    high = f"{vdd:g}"
+    return {"xedges.r1": "0", "xedges.r2": high, "xedges.n1_n": "0", "n2_n": high, "xedges.n3_n": "0",
+            "xedges.r2_n": "0", "mask": high, "clk": "0", "xenable.window_n": "0", "xenable.hold_n": high,
+            "xenable.core": high, "en_core": high, "enhv": high, "enb": "0"}
+
+
 def running_levels(vdd):
     """Initial levels of a running clock: the ring's nodes alternate, and the
     clock path and enable latch sit in the state that goes with them.
@@ -94,32 +107,35 @@ def running_levels(vdd):
     Without the clock path's levels the operating point diverged at ff, -40 C
     (design notes, section 27)."""
     high = f"{vdd:g}"
-    levels = {"n1": high, "n2": "0", "n3": high, "n4": "0", "n5": high,
-              "xedges.r1": "0", "xedges.r2": high, "xedges.n1_n": "0", "n2_n": high, "xedges.n3_n": "0",
-              "xedges.r2_n": "0", "mask": high, "clk": "0", "xenable.window_n": "0", "xenable.hold_n": high,
-              "xenable.core": high, "en_core": high, "enhv": high, "enb": "0"}
+    levels = {"n1": high, "n2": "0", "n3": high, "n4": "0", "n5": high, **path_levels(vdd)}
     return [".ic " + " ".join(f"v(xdut.{node})={level}" for node, level in levels.items())]
 
 
-def measured_tran(node, level):
-    """Control lines of a transient that stops once the measured cycles have passed.
+def run_length(guess_mhz=None):
+    """Transient length of a fixed-code point.
 
-    The run pauses early to time its first whole period, and then goes on for
-    the skipped and measured cycles with one period to spare, at most to STOP."""
-    return [
-        f"stop when time > {FIRST_LOOK:g}",
-        f"tran {STEP:g} {STOP:g}",
-        f"meas tran second when v({node})={level:g} rise=2",
-        f"meas tran third when v({node})={level:g} rise=3",
-        f"let stop_time = third + {SKIP + CYCLES:d} * (third - second)",
-        "delete all",
-        "stop when time > $&stop_time",
-        "resume",
-        "delete all",
-    ]
+    The run is one transient without a pause. A pause to time the first
+    periods ('stop when time > ...' and resume) made some resumed runs stop
+    with 'timestep too small' a fraction of a picosecond later, at tt and at
+    ss_cold (design notes, section 30)."""
+    if guess_mhz is None:
+        return STOP
+    return min(STOP, (SKIP + CYCLES + 2) / (MARGIN * guess_mhz * 1e6))
 
 
-def deck(point, header, netlist, vdd_logic, data):
+def trim_ratio(code):
+    return (85 + code) / (116 - code)
+
+
+def guess_from(points, code):
+    """A frequency guess for a code from the nearest code already run, or None."""
+    if not points:
+        return None
+    near = min(points, key=lambda known: (abs(known - code), known))
+    return points[near].frequency_mhz * (trim_ratio(code) / trim_ratio(near)) ** GUESS_EXPONENT
+
+
+def deck(point, header, netlist, vdd_logic, data, length=STOP):
     """A fixed-code point that starts from its operating point.
 
     The ring nodes are set by .ic, without uic, so the bias chain starts at its
@@ -130,7 +146,7 @@ def deck(point, header, netlist, vdd_logic, data):
         *running_levels(point.vdd),
         ".control",
         "save xdut.n1 clk_out",
-        *measured_tran("xdut.n1", point.vdd / 2),
+        f"tran {STEP:g} {length:.6g}",
         f"wrdata {data} xdut.n1 clk_out",
         ".endc",
         ".end",
@@ -138,14 +154,18 @@ def deck(point, header, netlist, vdd_logic, data):
     return "\n".join(lines) + "\n"
 
 
-def simulate(point, name):
-    """Run one point; any ngspice error or missing waveform raises."""
+def simulate(point, name, guess_mhz=None):
+    """Run one point; any ngspice error or missing waveform raises.
+
+    With a guess the run is cut to the periods that it needs; a guess that
+    proves too high leaves too few periods, and the point runs again to STOP."""
     conditions = environment()
     folder = conditions["folder"]
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
     path = folder / f"{name}.sp"
-    path.write_text(deck(point, conditions["header"], conditions["netlist"], conditions["vdd_logic"], data))
+    path.write_text(deck(point, conditions["header"], conditions["netlist"], conditions["vdd_logic"], data,
+                         run_length(guess_mhz)))
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     failed = [line for line in (done.stdout + done.stderr).splitlines()
@@ -157,6 +177,8 @@ def simulate(point, name):
     time, node = waves["time"], waves["n1"]
     settled = crossings(time, node, point.vdd / 2)
     if len(settled) < SKIP + CYCLES + 1:
+        if guess_mhz is not None:
+            return simulate(point, name, None)
         raise WaveformError(f"{path.name}: only {len(settled)} rising crossings in {time[-1]:g} s")
     after = settled[SKIP - 1]
     point.frequency_mhz = frequency(time, node, point.vdd / 2, after=after, cycles=CYCLES) / 1e6
@@ -181,7 +203,7 @@ def trim(vdd, temp):
     points = {}
 
     def measure(code):
-        points[code] = simulate(Point(code, vdd, temp), f"trim{code}")
+        points[code] = simulate(Point(code, vdd, temp), f"trim{code}", guess_from(points, code))
         return points[code].frequency_mhz
 
     code, trials = successive_approximation(measure)
@@ -195,7 +217,7 @@ def at_code(points, code, vdd, temp, name):
     point = points.get(code)
     if point is not None and point.vdd == vdd and point.temp == temp:
         return point
-    return simulate(Point(code, vdd, temp), name)
+    return simulate(Point(code, vdd, temp), name, guess_from(points, code))
 
 
 def run(main, name):

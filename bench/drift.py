@@ -21,7 +21,7 @@ def main():
     code, points = trim(TRIM_VDD, TRIM_TEMP)
     results = {TRIM_TEMP: at_code(points, code, TRIM_VDD, TRIM_TEMP, "temp27")}
     for temp in TEMPERATURES:
-        results[temp] = simulate(Point(code, TRIM_VDD, temp), f"temp{temp}")
+        results[temp] = simulate(Point(code, TRIM_VDD, temp), f"temp{temp}", results[TRIM_TEMP].frequency_mhz)
 
     reference = results[TRIM_TEMP].frequency_mhz
     deviation, worst = largest_deviation({temp: point.frequency_mhz for temp, point in results.items()}, reference)

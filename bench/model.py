@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aldtick import model, noise
-from aldtick.ringbench import Point, environment, measured_tran, reset_code, run, simulate
+from aldtick.ringbench import STEP, STOP, Point, environment, reset_code, run, simulate
 from aldtick.search import successive_approximation
 from aldtick.waveform import WaveformError, frequency, read_wrdata
 
@@ -162,7 +162,7 @@ def ring_periods(conditions, bias_currents):
             index = len(runs)
             runs.append((vdd, current))
             lines += [f"alterparam supply={vdd:g}", f"alterparam bias={current:.6g}", "reset",
-                      *measured_tran("n1", vdd / 2), f"wrdata ring{index}.data n1"]
+                      f"tran {STEP:g} {STOP:g}", f"wrdata ring{index}.data n1"]
     lines += [".endc", ".end"]
     ngspice(folder, "ring", "\n".join(lines) + "\n")
 
@@ -211,7 +211,7 @@ def main():
 
     measured, high = {}, {}
     for code in CHECK_CODES:
-        point = simulate(Point(code, vdd, temp), f"clock{code}")
+        point = simulate(Point(code, vdd, temp), f"clock{code}", table[code] / 1e6)
         measured[code] = point.frequency_mhz * 1e6
         high[code] = point.clk_high_pct
         print(f"code {code:2d}: transistors {measured[code] / 1e6:.4f} MHz, "
@@ -229,6 +229,8 @@ def main():
     print(f"largest step of the fitted table: {np.max(model.steps_pct(table)):.3f} %")
     print(f"step_max_pct = {model.largest_step_pct(stepped, pairs):.4g}")
     print(f"f0_mhz = {measured[0] / 1e6:.6g}")
+    # The trim reach rows: code 1 at or below 16.0 MHz, code 31 at or above 16.25 MHz
+    print(f"f1_mhz = {measured[1] / 1e6:.6g}")
     print(f"f31_mhz = {measured[31] / 1e6:.6g}")
     print(f"freset_mhz = {measured[RESET_CODE] / 1e6:.6g}")
     print(f"clk_out high {min(high.values()):.1f} % to {max(high.values()):.1f} % over the checked codes")

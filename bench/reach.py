@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 # =============================================================================
 # reach.py
-# Frequency at both ends of the trim range
+# Frequency at both ends of the trim range, for the design runs of crossed
+# corners and mismatch (bench/design/crossings.toml). The signed-off reach
+# rows take the same fixed-code points from the model bench.
 # =============================================================================
 
 import os

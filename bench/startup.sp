@@ -31,7 +31,11 @@ renable  en_source en 1k
 vzero zero 0 0
 .model to_logic adc_bridge in_low=0.5 in_high=0.5 rise_delay=50p fall_delay=50p
 .model to_analog dac_bridge out_low=0 out_high={vdd_logic} out_undef=0 input_load=1f t_rise=100p t_fall=100p
-.model cal_logic d_cosim simulation="ivlng" delay=100p sim_args=["$ROOT/build/rtl/aldtick_cal.vvp"]
+* The logic's output delay is longer than the largest time step (0.25 ns), so
+* an output always lands inside the step that made it: with 100 ps, d_cosim
+* cut such a step short, a retry that failed to converge fell behind the
+* logic's time, and Icarus stopped with "time reversal".
+.model cal_logic d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/aldtick_cal.vvp"]
 
 ain   [zero zero zero zero zero] [ref_d rst_d en_d start_d osc_d] to_logic
 acal  [ref_d rst_d en_d start_d osc_d] [code4_d code3_d code2_d code1_d code0_d locked_d err_d railed_d] cal_logic

@@ -251,7 +251,8 @@ runs (kick high), so the chain starts from a settled bias at its own pace,
 and the injector is stronger (0.5 um / 1 um in place of 0.3 um / 4 um), so
 that the core, and with it kick's fall, comes sooner. kick also keeps the
 ring's and the mirror's holds engaged until the bias is up (section 9.4); a
-0.6 pF capacitor (Cb) from vdd makes kick follow a fast supply ramp, and a
+capacitor from vdd (MCb, a 10 um by 10 um thick-oxide PMOS gate, through a
+10 kohm rppd, Rcb) makes kick follow a fast supply ramp, and a
 PMOS (MPkoff) raises it as soon as the bias is disabled. No period after
 enable or power-up was then shorter than 0.99 of the settled period, and
 the ring was settled 2.3 us to 3.4 us after the start of a 1 us ramp at the

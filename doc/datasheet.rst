@@ -14,13 +14,15 @@ The oscillator is a ring of five inverter stages on the 3.3 V-domain supply
 (2.4 V to 3.6 V, -40 C to 85 C). The pull-down of each stage is an sg13_hv
 NMOS current source and the pull-up a strong PMOS, so the period is set by
 the stage current and the gate load and moves little with the supply. A
-self-biased beta-multiplier reference with start-up feeds a 5-bit trim DAC
-and a complementary bank, which set the stage current in the ratio
-(85 + code) / (116 - code), about 1.6 % of frequency per code. A squarer
-and a level shifter hand the clock to 1.2 V sg13g2_stdcell logic. The
-calibration logic (aldtick_cal, SystemVerilog) runs a successive-approximation
-search that counts clk_osc over 128 reference cycles per bit (64 counts at
-16.0 MHz) and flags lock.
+self-biased beta-multiplier reference, cascoded so that its current follows
+a supply step, feeds a 5-bit trim DAC and a complementary bank, which set
+the stage current in the ratio (85 + code) / (116 - code), about 1.6 % of
+frequency per code. An edge cell makes a square clock from two sharp edges
+of the ring half a period apart, an enable cell starts and stops it only on
+whole phases, and a level shifter and an sg13g2_buf_1 hand it to 1.2 V
+sg13g2_stdcell logic. The calibration logic (aldtick_cal, SystemVerilog)
+runs a successive-approximation search that counts clk_osc over 128
+reference cycles per bit (64 counts at 16.0 MHz) and flags lock.
 
 Every figure in this datasheet names its source: the model, the schematic,
 or the extracted layout. The clock's figures come from whole-circuit runs in
@@ -37,20 +39,27 @@ The blocks and their signals are shown in the following diagram.
 
 ::
 
-              vdd (2.4 V to 3.6 V)                                     vdd_logic (1.2 V)
-    en ---+------------------------------------------------------+
-          |       enhv, enb (vdd-level enables)                  |
-     +----v-----+ nbias +-----------+ itrim +---------+  vbn  +--v-----+  n5  +---------+ square +-----------+ clk_out
-     | bias     |------>| trim DAC  |------>| mirror  |------>| ring   |----->| squarer |------->| level     |-------->
-     | beta-    |       | 85 + code |       | bank    |       | five   |      | 3.3 V   |        | shifter   |
-     | multipl. |       |           |       | 116 -   |       | stages |      |         |        | to 1.2 V  |
-     +----------+       +-----^-----+       | code    |       +--------+      +---------+        +-----------+
-                              |             +----^----+
-                              | code[4:0] (1.2 V levels)
-                        +-----+-----------------------------------------------------------------------------+
-     clk_ref 32 MHz --->| aldtick_cal: search, counts clk_osc over 128 clk_ref cycles, reference watchdog     |
-     rst_n, en,     --->| sg13g2_stdcell on vdd_logic                        -> locked, err, railed          |
-     cal_start          +-----------------------------------------------------------------------------------+
+              vdd (2.4 V to 3.6 V)                                                 vdd_logic (1.2 V)
+    en -------------------------------------------------------------------+
+                                                                    +-----v------+  mask, n2_n
+          en_core, kick                                             | enable     |<-----------+
+     +-----------+ nbias +-----------+ itrim +---------+  vbn  +------+  | shift and  |            |
+     | bias      |------>| trim DAC  |------>| mirror  |------>| ring |  | stop latch |            |
+     | beta-     |       | 85 + code |       | bank    |       | five |  +--+---------+            |
+     | multipl., |       +-----^-----+       | 116 -   |       |stages|     | enhv, enb (holds)     |
+     | cascode,  |             |             | code    |       +--+---+     v                       |
+     | start kick|             |             +----^----+          | n1..n5 +-----------------+      |
+     +-----------+             |                  |                +------>| edges: replica, |------+
+                               |                  |                        | readers, NORs   |
+                               | code[4:0] (1.2 V levels)                  +--------+--------+
+                               |                                                    | clk
+                               |                                   +----------------v--+   +--------+
+                               |                                   | level shifter     |-->| buf_1  |--> clk_out
+                               |                                   +-------------------+   +--------+
+                        +------+----------------------------------------------------------------------+
+     clk_ref 32 MHz --->| aldtick_cal: search, counts clk_osc over 128 clk_ref cycles, reference watchdog|
+     rst_n, en,     --->| sg13g2_stdcell on vdd_logic                        -> locked, err, railed    |
+     cal_start          +-----------------------------------------------------------------------------+
 
 3. Pins
 =======

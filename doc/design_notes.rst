@@ -747,11 +747,45 @@ calibrate                gear, 0.25 ns        16.0369 MHz,   16.0218 MHz,   +0.0
 
 Every frequency bench therefore holds its step to 0.25 ns with gear and the
 default tolerances. Trapezoidal integration at 0.5 ns passed at tt but not
-at ss_cold, and a tighter trtol did not pass at 1 ns or 0.5 ns. The start-up
-and power-down decks stay at 1 ns: their figures are times counted in ring
-periods, with a band relative to the same run's own final period, and the
-startup figure moved by 41 ns, less than one period, between 1 ns and
-0.5 ns with reltol 1e-4. They print no frequency.
+at ss_cold, and a tighter trtol did not pass at 1 ns or 0.5 ns.
+
+The same check was repeated on the built clock (the edges and enable cells,
+the cascoded bias, the merged ring extraction; design runs on the working
+state after commit c785024), with the reference at a quarter of the step
+where the half step alone was not enough to tell. The start-up and
+power-down decks now also run at 0.25 ns, since their shortest-period ratios
+are frequency figures.
+
+=========================  ======================  ==============  ==============  ========
+deck                       setting                 figure          check           change
+=========================  ======================  ==============  ==============  ========
+ring point, tt, code 17    gear, 0.25 ns           15.7748 MHz     15.7670 MHz     +0.049 %
+                                                                   (0.0625 ns,
+                                                                   reltol 1e-4)
+ring point, ss_cold,       gear, 0.25 ns           16.8372 MHz     16.8396 MHz     -0.014 %
+code 31                                                            (same)
+ring point, ff_hot,        gear, 0.25 ns           15.3764 MHz     15.3839 MHz     -0.049 %
+code 1                                                             (same)
+ring point, tt             gear, 0.5 ns            15.8257 MHz     15.7670 MHz     +0.37 %
+ring point, tt             trap, 0.5 ns            15.7555 MHz     15.7670 MHz     -0.073 %
+ring point, ss_cold        trap, 0.35 ns           16.8635 MHz     16.8396 MHz     +0.14 %
+startup, tt,               gear, 0.25 ns           0.99547         0.99646         -0.099 %
+shortest period ratio                                              (0.125 ns,
+                                                                   reltol 1e-4)
+startup, tt                gear, 0.125 ns          0.99541         0.99647         -0.107 %
+                                                                   (0.0625 ns,
+                                                                   reltol 1e-4)
+powerdown, tt, restart     gear, 0.25 ns           0.99225         0.99238         -0.013 %
+shortest period ratio                                              (0.125 ns,
+                                                                   reltol 1e-4)
+=========================  ======================  ==============  ==============  ========
+
+Trapezoidal integration read ss_cold 0.14 % fast at 0.35 ns and 0.5 ns alike
+and saved only about a fifth of the CPU time, so gear at 0.25 ns stays. At
+tt the 0.25 ns step bounds nearly every time point (32781 points in 8 us of
+the calibrate deck), so the CPU time of a deck is close to proportional to
+its simulated time. The start-up ratio moves with reltol rather than with
+the step; at 0.25 ns it is within the 0.1 % bound, by a hair.
 
 The calibrate deck measured its 20 cycles 100 ns after lock, so where the
 last trial is rejected it read the clock while the chain was still
@@ -857,8 +891,9 @@ overdrive from the chain; 1 um / 1 um overshot at ff_hot after an enable
 also keeps the ring's and the mirror's holds engaged (aldtick_enable), so
 the ring rests in its defined state until the bias is up; on a fast supply
 ramp the leaker that raises kick conducts only above about 1.5 V, so a
-0.6 pF capacitor (Cb) from vdd to kick makes kick follow the ramp from the
-start. After a stop the leaker alone left kick half way up for
+capacitor from vdd to kick (MCb, a 10 um by 10 um thick-oxide PMOS gate,
+through the 10 kohm rppd Rcb of section 30) makes kick follow the ramp from
+the start. After a stop the leaker alone left kick half way up for
 microseconds, and the enable cell's gates that read it drew up to 10 uA; a
 PMOS (MPkoff) from en now pulls kick up as soon as the bias is disabled.
 Design runs of the bias on a stand-in of the enable cell (0.25 ns, a 1 us
@@ -1026,7 +1061,43 @@ tighter chgtol ran within 3 % of its time, so those were left out.
   current tolerances the deck also ran through.
 * The reach bench at ss_cold timed out at its 3-minute bound while the
   machine ran eight benches at once: three fixed-code points at ss_cold take
-  about 40 s each on an idle core. Its bound is now 5 minutes.
+  about 40 s each on an idle core. Its bound went to 5 minutes; the reach
+  rows now take the same three fixed-code points from the model bench, and
+  the reach bench is left to the design runs of crossed corners.
+* In the first whole run after the changes, resumed fixed-code points still
+  stopped with "timestep too small" (trouble with node vdd) a fraction of a
+  picosecond after their first pause: the drift and supply-step benches at
+  tt on code 20, and every variant of one ss_cold point at 0.25 ns. The
+  pause was 'stop when time > 0.45 us', which stops on the first time point
+  past it; 'stop at 0.45 us' makes it a breakpoint that the integrator lands
+  on, and the same ss_cold deck then ran through (16.837 MHz, against
+  16.840 MHz at 0.0625 ns and reltol 1e-4).
+* The calibrate deck of one mismatch sample at tt printed d_cosim's "XSPICE
+  time is behind vtime" and Icarus's "time reversal" 13.8 us into the
+  search, and signoff took the run as failed although it ended with a code.
+  d_cosim cuts a time step short when the logic's output falls more than its
+  output delay (100 ps) before the step's end; the shortened step then failed
+  to converge, its retry landed 12 fs before the logic's time, and Icarus
+  cannot go back. With the output delay at 300 ps, longer than the largest
+  step of 0.25 ns, an output always lands inside its own step, and the same
+  deck ran past that point without a message. The logic's outputs now reach
+  the analog side 300 ps after their clock edge, against 31.25 ns of
+  reference period.
+* The model bench's noise deck at ss_cold diverged in its second operating
+  point (n1 held half way to the trip point, every node not a number); it
+  now sets the clock path's and latch's nodes by .nodeset with the levels
+  that the fixed-code points use as .ic, and converged (52 s).
+* The calibrate deck at ss_cold did not finish within its 15-minute bound
+  while eight runs shared the machine: a calibrate run takes about 10 minutes
+  at tt and about half as long again at ss_cold. Its bound is now 30
+  minutes, and the model, powerdown, startup and supply bounds were raised
+  to keep each longest run under half of its bound.
+* The ngspice option itl2=500 (set with itl1 and itl4 against the failures
+  above) made the stage bench's sweeps take 47 s in place of 31 s at
+  ss_cold with the same figures. Without it one stage sample and one
+  fixed-code point at ss_cold failed their operating points, since ngspice's
+  gmin and source stepping count their iterations against itl2, so it
+  stays.
 * The powerdown deck's idle current is a few picoamperes, which signoff took
   for a figure printed without its prefix; the bench lists it as printed as
   it is.

@@ -6,14 +6,14 @@ oscillator with current-source pull-downs runs from the 3.3 V-domain supply
 node rises quickly and the next stage's fall starts as soon as its pull-up
 is off; the fall to the next stage's trip point, about 0.74 V below vdd, is
 set by the stage current and the MOS gate load and does not depend on vdd.
-Measured from an ideal bias current, the ring moves by at most 1.2 % over
-the supply range at every process corner, and the bias chain adds about 2 %
-through the output conductance of its PMOS copies (doc/design_notes.rst,
-section 7). A self-biased beta-multiplier reference feeds a 5-bit trim DAC
-and a complementary bank, which set the ring current in the ratio
+A self-biased beta-multiplier reference with a cascode on its NMOS pair, so
+that its current holds through a supply step, feeds a 5-bit trim DAC and a
+complementary bank, which set the ring current in the ratio
 (85 + code) / (116 - code). A successive-approximation search in 1.2 V
 sg13g2_stdcell logic sets the code against the 32 MHz crystal reference at
-every power-up. A squarer and a level shifter hand the clock to the logic.
+every power-up. An edge cell makes a square clock from two sharp edges of
+the ring half a period apart, an enable cell stops it only on a whole low
+phase, and a level shifter and a standard-cell buffer hand it to the logic.
 
 ```
 make calibrate    # build everything, run the calibrate bench at typical, print the locked frequency
@@ -35,16 +35,19 @@ The datasheet is `doc/datasheet.rst`.
 ## 1. Block diagram
 
 ```
-            vdd (2.4..3.6 V)                                    vdd_logic (1.2 V)
-  en ---+---------------------------------------------------+
-        |         enhv, enb (power-down, vdd levels)        |
-   +----v-----+ nbias +-----------+ itrim +---------+ vbn  +-v------+  n5  +---------+ square +-------------+ clk_out
-   | bias     |------>| trim_dac  |------>| mirror  |----->| ring   |----->| squarer |------->| level_      |--------->
-   | beta mul.|       | 85 + code |       | 116-code|      | 5 stage|      | 3.3 V   |        | shifter     |
-   | +startup |       | + diode   |       | bank    |      | MOS    |      |         |        | 3.3 -> 1.2 V|
-   +----------+       +-----^-----+       +----^----+      | load   |      +---------+        +-------------+
-                            |                  |           +--------+
-                            | code4..code0 (1.2 V levels)
+            vdd (2.4..3.6 V)                                                               vdd_logic (1.2 V)
+  en -------------------------------------------------------------------------+
+                                                                        +-----v------+  mask, n2_n
+        en_core, kick                                                   | enable     |<-----------+
+   +-----------+ nbias +-----------+ itrim +---------+ vbn  +--------+  | shift,     |            |
+   | bias      |------>| trim_dac  |------>| mirror  |----->| ring   |  | stop latch |            |
+   | beta mul. |       | 85 + code |       | 116-code|  +-->| 5 stage|  +--+---------+            |
+   | cascode,  |<------+-----------+-------+---------+  |   +---+----+     | en_core, enhv, enb    |
+   | start kick|  en_core (all cells)                   |       | n1..n5   v (power-down holds)    |
+   +-----------+                                        |   +---v-------------+  clk  +---------+  +--------+
+                            ^ code4..code0 (1.2 V)      +---| edges: replica, |------>| level_  |->| buf_1  |--> clk_out
+                            |                               | readers, NORs   |-------| shifter |  +--------+
+                            |                               +-----------------+       +---------+
                       +-----+--------------------------------------------------------------------------------+
    clk_ref 32 MHz --->| aldtick_cal: SAR search, counts clk_osc over 128 clk_ref cycles (64 at 16 MHz)         |
    rst_n, en,    ---->| SystemVerilog, sg13g2_stdcell, vdd_logic             -> locked, err, railed             |
@@ -144,12 +147,13 @@ are listed in the following table.
 | cell | ports | note |
 |---|---|---|
 | aldtick | vdd vdd_logic vss en code4 code3 code2 code1 code0 clk_out | code bits as five scalar ports in place of the bus code[4:0] |
-| aldtick_bias | vdd vss en nbias enhv enb | en at 1.2 V levels; enhv and enb are its vdd-level copies for power-down |
+| aldtick_bias | vdd vss en nbias kick | en is en_core (vdd levels); kick is high while the start-up injector runs |
 | aldtick_trim_dac | vss en nbias code4 code3 code2 code1 code0 itrim | holds the nbias diode; en gates the base leg |
 | aldtick_mirror | vdd vdd_logic vss en enhv enb itrim code4 code3 code2 code1 code0 vbn | the bank legs are switched by the inverted code |
 | aldtick_ring | vdd vss enhv enb vbn n1 n2 n3 n4 n5 | holds the vbn diode and the power-down hold devices |
-| aldtick_squarer | vdd vss in out | |
-| aldtick_level_shifter | vdd_logic vss in out | |
+| aldtick_edges | vdd vss enhv vbn n1 n2 n3 n4 n5 clk mask n2_n | replica stages, readers and NOR gates; clk at vdd levels, mask and n2_n form the stop window |
+| aldtick_enable | vdd vdd_logic vss en kick mask n2_n en_core enhv enb | en at 1.2 V levels; en_core falls only inside the stop window; enhv = en_core and not kick |
+| aldtick_level_shifter | vdd_logic vss in out | thick-oxide inverter pair; an sg13g2_buf_1 after it drives clk_out |
 | aldtick_cal | clk_ref rst_n en cal_start clk_osc code[4:0] locked err railed | SystemVerilog, run in ngspice through d_cosim |
 
 ## 4. Sign-off and run time
@@ -218,13 +222,13 @@ of 8f475e0 was not counted as caught (design notes, section 23).
 
 | folder | contents |
 |---|---|
-| xschem | leaf cells; `write_core.py` types out the three regular core sheets (trim DAC, mirror, ring) |
+| xschem | leaf cells; `write_core.py` types out the regular core sheets (trim DAC, mirror, ring, edges, enable), which say so on the sheet |
 | spice | hand-written top level |
 | layout | Magic Tcl scripts of the drawn cells, and the PNG writer |
 | rtl | calibration logic; `tb/` its self-checking bench and reset test |
 | flow | stock OpenROAD flow settings and constraints of the calibration logic |
 | bench | the clock's decks and command benches; `blocks/` the drawn blocks' benches; `design/` design runs outside CI |
-| aldtick | the frequency model and its fitted parameters, the jitter estimate, the measurement code of the command benches, and the LU.b and wide-metal script |
+| aldtick | the frequency model and its fitted parameters, the jitter estimate, the measurement code of the command benches (`ringbench.py`, `timing.py`), the merge of parallel fingers in an extracted netlist (`merge.py`), and the LU.b and wide-metal script |
 | tests | pytest tests of the model, the measurement code and the layout script; `faults/` the planted faults |
 | signoff | configurations, locked limits and the pending list |
 | doc | datasheet and its plots (`plots.py`), model records, architecture, design review record and design notes |
