@@ -153,6 +153,7 @@ signoff: all
 	    echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
 	done; \
 	wait; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "none"; \
 	status=0; \
 	for config in $(BLOCKS:%=signoff/%.toml) $(CONFIG); do \
 	  name=$$(basename $$config .toml); \

@@ -216,7 +216,10 @@ def deck(conditions, code, vdd, temp, name):
     set to the trip point with n2 free for stage 2's input noise."""
     band = f"dec {POINTS_PER_DECADE} {LOWEST:g} {HIGHEST:g} 1"
     lines = clock_lines(f"aldtick noise, code {code}, {vdd:g} V", conditions["header"], conditions["netlist"],
-                        code, vdd, temp, conditions["vdd_logic"], options=[".option sparse"])
+                        code, vdd, temp, conditions["vdd_logic"],
+                        # noopiter: each operating point starts with gmin stepping, where the
+                        # direct solve failed after all of its itl1 iterations (same figures)
+                        options=[".option sparse noopiter"])
     lines += [
         f"vhold1 xdut.n1 0 dc {vdd:g} ac 1",
         "hsense sense 0 vhold1 1",

@@ -94,6 +94,9 @@ def chain_currents(conditions, vdd):
         "vmeter   vbn_out vbn 0",
         "xring    vdd 0 enhv enb vbn n1 n2 n3 n4 n5 aldtick_ring",
         *[f"vhold{stage} n{stage} 0 0" for stage in range(1, 6)],
+        # Each sweep starts with gmin stepping, where the direct solve used to
+        # fail after all of its itl1 iterations; the currents agree to 1e-10
+        ".option noopiter",
         ".control",
         "set num_threads=1",
     ]

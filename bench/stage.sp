@@ -37,6 +37,11 @@ vhold3 xdut.n3 0 {hold}
 vhold4 xdut.n4 0 {hold}
 vhold5 xdut.n5 0 {hold}
 
+* Each sweep's first point went through gmin stepping after the direct
+* Newton solve had failed through all of its itl1 iterations; starting with
+* gmin stepping gives the same trip points in a quarter of the time
+.option noopiter
+
 * The latch and the clock path start in their enabled state; from the default
 * guess the operating point failed at ss_cold in one mismatch sample
 .nodeset v(xdut.xenable.core)={vdd} v(xdut.xenable.hold_n)=0 v(xdut.xenable.window_n)={vdd}

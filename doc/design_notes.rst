@@ -778,6 +778,15 @@ startup, tt                gear, 0.125 ns          0.99541         0.99647      
 powerdown, tt, restart     gear, 0.25 ns           0.99225         0.99238         -0.013 %
 shortest period ratio                                              (0.125 ns,
                                                                    reltol 1e-4)
+supply step, tt,           gear, 0.25 ns           2.154 %         2.021 %         0.13 points
+worst period error                                                 (0.125 ns,      of period
+                                                                   reltol 1e-4)
+ring point, tt, code 17,   gear, 0.25 ns           15.8639 MHz     15.8460 MHz     +0.11 %
+2.4 V (its settled point)                                          (same)
+ring point, tt, code 17,   gear, 0.25 ns           15.7725 MHz     15.7579 MHz     +0.093 %
+3.0 V                                                              (same)
+sequence, tt, shortest     gear, 0.25 ns           0.99692         0.99994         -0.30 %
+pulse after en falls                                               (same)
 =========================  ======================  ==============  ==============  ========
 
 Trapezoidal integration read ss_cold 0.14 % fast at 0.35 ns and 0.5 ns alike
@@ -786,6 +795,19 @@ tt the 0.25 ns step bounds nearly every time point (32781 points in 8 us of
 the calibrate deck), so the CPU time of a deck is close to proportional to
 its simulated time. The start-up ratio moves with reltol rather than with
 the step; at 0.25 ns it is within the 0.1 % bound, by a hair.
+
+The 0.25 ns step does not meet the 0.1 % bound everywhere. The same tt
+point at code 17 read +0.049 % against a 0.0625 ns reference but +0.093 %
+at 3.0 V and +0.11 % at 2.4 V against the 0.125 ns, reltol 1e-4 check of
+the supply-step bench, so the ring points carry about 0.1 % of numerical
+error, and the reference points themselves scatter by about 0.05 %. The
+worst period of the supply step moved by 0.13 points of period and the
+shortest pulse after a disable by 0.30 %; both are single-period figures,
+which read the step's error on one edge rather than its mean over ten
+periods. Meeting the bound there needs a 0.125 ns step, which would double
+the CPU time of the supply-step, sequence and supply benches; it is listed
+as open in the README. These checks ran on the working state after commit
+c785024, the ring points with the pause of section 30.
 
 The calibrate deck measured its 20 cycles 100 ns after lock, so where the
 last trial is rejected it read the clock while the chain was still
@@ -796,11 +818,12 @@ lock and stops 4.5 us after it; lock itself is unchanged (25.21 us at tt).
 At the new step the search at tt ends at code 18 (16.037 MHz, 0.23 %) where
 it ended at code 17 (15.932 MHz, 0.42 %) at 1 ns.
 
-A fixed-code point starts from its operating point, pauses at 0.45 us to
-time its first whole period, and then runs on only for its two skipped and
+A fixed-code point started from its operating point, paused at 0.45 us to
+time its first whole period, and then ran on only for its two skipped and
 ten measured cycles with one period to spare, in place of a fixed 1.6 us.
 On the reach bench at tt that cut 51 s to 33 s with the figures unchanged
-to 0.01 %.
+to 0.01 %. The resumed runs failed in some points, and a point now runs
+for a length set by a frequency guess instead (section 30).
 
 The carry row took the signed largest of its three steps, so a falling
 step (a code that is not monotonic) passed. The deck now prints the
@@ -1068,10 +1091,16 @@ tighter chgtol ran within 3 % of its time, so those were left out.
   stopped with "timestep too small" (trouble with node vdd) a fraction of a
   picosecond after their first pause: the drift and supply-step benches at
   tt on code 20, and every variant of one ss_cold point at 0.25 ns. The
-  pause was 'stop when time > 0.45 us', which stops on the first time point
-  past it; 'stop at 0.45 us' makes it a breakpoint that the integrator lands
-  on, and the same ss_cold deck then ran through (16.837 MHz, against
-  16.840 MHz at 0.0625 ns and reltol 1e-4).
+  pause was 'stop when time > 0.45 us'. 'stop at 0.45 us' ran that ss_cold
+  deck through (16.837 MHz, against 16.840 MHz at 0.0625 ns and reltol
+  1e-4), but ngspice then ignored the second stop ("would set breakpoint in
+  the past") and every point ran to its full 1.6 us, so a trim point at
+  ss_cold took 4.5 minutes. A fixed-code point now runs one transient
+  without a pause: as long as 14 periods of a clock 15 % slower than a
+  guess (the nearest code already run, scaled by the trim ratio to the
+  power 0.77, or the model's own table in the model bench), or 1.6 us where
+  there is no guess, and again to 1.6 us if the guess left too few periods.
+  The model bench's ring deck from ideal currents runs each point to 1.6 us.
 * The calibrate deck of one mismatch sample at tt printed d_cosim's "XSPICE
   time is behind vtime" and Icarus's "time reversal" 13.8 us into the
   search, and signoff took the run as failed although it ended with a code.

@@ -577,10 +577,12 @@ findings and what was done are listed in the following table.
        times as much at ss_cold with the new path, and the two new benches
        are long transients.
      - medium
-     - The ring's extraction is merged per finger and the fixed-code
-       points stop after their measured cycles; the README gives each
-       bench's CPU time.
-     - README, section 4: present
+     - The ring's extraction is merged per finger, the fixed-code points
+       run only as long as a frequency guess needs, and the reach rows take
+       the model bench's points; the README gives each bench's CPU time.
+       The budget is not closed: the whole run stays over 180 CPU minutes
+       (README, section 4).
+     - README, section 4: present, over budget
    * - U5
      - The trim aim of 3 % inside each bar could not be met with a lower
        bar of 15.75 MHz, and a 5 % shorter rsil put the range off centre.
