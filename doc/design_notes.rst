@@ -1118,9 +1118,10 @@ tighter chgtol ran within 3 % of its time, so those were left out.
   that the fixed-code points use as .ic, and converged (52 s).
 * The calibrate deck at ss_cold did not finish within its 15-minute bound
   while eight runs shared the machine: a calibrate run takes about 10 minutes
-  at tt and about half as long again at ss_cold. Its bound is now 30
-  minutes, and the model, powerdown, startup and supply bounds were raised
-  to keep each longest run under half of its bound.
+  at tt and about half as long again at ss_cold (16.5 minutes in the run of
+  commit 570fb9c). Its bound is now 40 minutes, and the model, powerdown,
+  startup, supply, supply-step and drift bounds were raised to keep each
+  longest run under half of its bound.
 * The ngspice option itl2=500 (set with itl1 and itl4 against the failures
   above) made the stage bench's sweeps take 47 s in place of 31 s at
   ss_cold with the same figures. Without it one stage sample and one
