@@ -202,15 +202,15 @@ Diagnosis runs that replaced one part at a time with an ideal element gave
 the worst period error of a 3.3 V to 2.4 V to 3.3 V step with 1 us ramps at
 tt in the following table.
 
-==============================================  ==============  ==============
-part replaced (diagnosis)                       fall, after     rise, after
-==============================================  ==============  ==============
-none                                            +23.3 / +36.6 % -18.0 / -20.1 %
-ideal current into nbias (no bias)              +1.6 / +1.0 %   -1.7 / -1.0 %
-ideal copy in place of MP3 (core loop kept)     +9.3 / +17.0 %  -8.4 / -9.5 %
-ideal copy in place of MPO or MPO2              +25 / +37 %     -19 / -20 %
-vbn held by a source (ring alone)               +1.0 / +0.5 %   -0.9 / -0.2 %
-==============================================  ==============  ==============
+==============================================  ================  ================
+part replaced (diagnosis)                       fall, after       rise, after
+==============================================  ================  ================
+none                                            +23.3 / +36.6 %   -18.0 / -20.1 %
+ideal current into nbias (no bias)              +1.6 / +1.0 %     -1.7 / -1.0 %
+ideal copy in place of MP3 (core loop kept)     +9.3 / +17.0 %    -8.4 / -9.5 %
+ideal copy in place of MPO or MPO2              +25 / +37 %       -19 / -20 %
+vbn held by a source (ring alone)               +1.0 / +0.5 %     -0.9 / -0.2 %
+==============================================  ================  ================
 
 The whole error is the bias core. MN2's drain junction and gate-drain
 overlap (3200 um of width) put about 0.9 pF from pgate to ground, so on a

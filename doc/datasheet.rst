@@ -26,10 +26,10 @@ reference cycles per bit (64 counts at 16.0 MHz) and flags lock.
 
 Every figure in this datasheet names its source: the model, the schematic,
 or the extracted layout. The clock's figures come from whole-circuit runs in
-ngspice with the ring and the squarer extracted from their layouts
-(capacitance only), and the bias, trim DAC, mirror and level shifter as
-schematics with estimated wire loads; signoff labels these "met on the
-schematic". The trim DAC and the mirror are also signed off extracted in
+ngspice with the ring and the edges cell extracted from their layouts
+(capacitance only), and the bias, trim DAC, mirror, enable cell and level
+shifter as schematics with estimated wire loads; signoff labels these "met
+on the schematic". The trim DAC and the mirror are also signed off extracted in
 their own configurations (section 8).
 
 2. Block diagram
@@ -106,29 +106,29 @@ The corners are typical (tt, 3.0 V, 27 C), slow and cold (ss_cold: ss
 devices, worst-case passives, 2.4 V, -40 C, vdd_logic 1.08 V) and fast and
 hot (ff_hot: ff devices, best-case passives, 3.6 V, 85 C, vdd_logic
 1.32 V). Every limit of the specification is listed in the following table
-with its figure at each corner. All figures are from the clean-clone CI run
-of commit 96aee5e (section 10). The frequency figures carry about 0.3 % of
-numerical error from the calibrate deck's time step and tolerances.
+with its figure at each corner. All figures are from the clean-clone CI
+run of commit 74f053e (section 10). Every frequency bench runs at a 0.25 ns step, at which a
+fixed-code frequency carries about 0.1 % of numerical error.
 
 ==========================  ========================  =============  ========  ========  ========  ===============
 parameter                   condition                 limit          tt        ss_cold   ff_hot    source
 ==========================  ========================  =============  ========  ========  ========  ===============
-calibrated error, typical   3.0 V, 27 C, tt           within 3 %     0.42 %                        transistors (1)
-calibrated error, corners   calibrated at the corner  within 4 %     0.42 %    0.29 %    0.15 %    transistors (1)
+calibrated error, typical   3.0 V, 27 C, tt           within 3 %     0.13 %                        transistors (1)
+calibrated error, corners   calibrated at the corner  within 4 %     0.13 %    0.98 %    1.04 %    transistors (1)
 calibrated error, mismatch  8 samples at tt, worst    within 4 %     1.01 %                        transistors (1)
-supply deviation, -40 C     2.4 V to 3.6 V, at the    within 5 %     1.33 %    1.15 %    2.86 %    transistors (1)
+supply deviation, -40 C     2.4 V to 3.6 V, at the    within 5 %     0.74 %    0.38 %    2.00 %    transistors (1)
                             code picked at 3.0 V
-supply deviation, 85 C      as above                  within 5 %     2.02 %    1.11 %    2.97 %    transistors (1)
-temperature drift           -40 C to 85 C after a     at most 10 %   1.46 %                        transistors (1)
+supply deviation, 85 C      as above                  within 5 %     1.57 %    0.35 %    2.45 %    transistors (1)
+temperature drift           -40 C to 85 C after a     at most 10 %   1.36 %                        transistors (1)
                             27 C trim
-start-up time               1 us supply ramp to bias  at most 5 us   3.78 us   4.30 us   3.22 us   transistors (1)
+start-up time               1 us supply ramp to bias  at most 5 us   2.72 us   3.25 us   2.38 us   transistors (1)
                             and full swing
-lock time                   from en                   at most 30 us  25.18 us  25.96 us  24.83 us  transistors (1)
-supply current              vdd after lock            at most        69.5 uA                       transistors (1)
+lock time                   from en                   at most 30 us  26.21 us  27.11 us  25.55 us  transistors (1)
+supply current              vdd after lock            at most        84.4 uA                       transistors (1)
                                                       100 uA
-model agreement             frequency against code,   at most 3 %    0.69 %    0.42 %    0.41 %    model against
+model agreement             frequency against code,   at most 3 %    0.67 %    0.35 %    0.40 %    model against
                             11 codes                                                               transistors (1)
-trim step                   largest of 31 steps       at most 2 %    1.66 %    1.72 %    1.56 %    transistors (1)
+trim step                   largest of 31 steps       at most 2 %    1.65 %    1.71 %    1.54 %    transistors (1)
                                                                                                    at the carries,
                                                                                                    model elsewhere
 logic bench failures        every case                0              0                             RTL in Icarus
@@ -140,8 +140,8 @@ hold slack                  slow and fast, 5 %        at least 0 ns  0.10 ns    
                             derate
 ==========================  ========================  =============  ========  ========  ========  ===============
 
-(1) Whole clock with the ring and squarer extracted and the other cells
-schematic. Rows with a figure at tt only are specified at tt.
+(1) Whole clock with the ring and the edges cell extracted and the other
+cells schematic. Rows with a figure at tt only are specified at tt.
 
 The specification's two stretch goals gate nothing. Their figures are given
 in the following table.
@@ -149,53 +149,72 @@ in the following table.
 ==========================  ========================  =============  ========  ========  ========  ===============
 parameter                   condition                 goal           tt        ss_cold   ff_hot    source
 ==========================  ========================  =============  ========  ========  ========  ===============
-supply deviation            worse temperature end     within 2.5 %   2.02 %    1.15 %    2.97 %    transistors (1)
-cycle jitter, rms           estimated from .noise at  under 30 ps    36.9 ps   34.4 ps   39.9 ps   estimate from
+supply deviation            worse temperature end     within 2.5 %   1.57 %    0.38 %    2.45 %    transistors (1)
+cycle jitter, rms           estimated from .noise at  under 30 ps    35.2 ps   32.7 ps   38.0 ps   estimate from
                             the code picked                                                        .noise (model)
 ==========================  ========================  =============  ========  ========  ========  ===============
 
-The supply goal is missed at ff_hot and the jitter goal at every corner.
+The supply goal is met at every corner and the jitter goal missed at every corner.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the jitter is an estimate from ``.noise`` at held operating
 points of the whole clock (design notes, section 21).
 
+The clock's own figures in time, from the same run, are given in the
+following table.
+
+==========================  ========================  =============  ========  ========  ========
+parameter                   condition                 limit          tt        ss_cold   ff_hot
+==========================  ========================  =============  ========  ========  ========
+supply step                 3.3 V to 2.4 V and back   within 5 %     2.00 %    2.22 %    2.22 %
+                            in 1 us ramps, worst      (aim 2.5 %)
+                            period against the
+                            settled one at its vdd
+shortest period after       1 us supply ramp, over    at least 0.9   0.995     0.998     0.991
+power-up                    the reset code's period
+shortest period after       en rising, held code      at least 0.9   0.992     0.996     0.983
+enable
+shortest high or low time   en falling at five        at least 0.9   0.997     0.997     0.993
+after en falls              phases, over normal
+duty cycle, -40 C           calibrated code, 3.0 V    45 % to 55 %   50.1 %    51.2 %    49.7 %
+duty cycle, 85 C            as above                  45 % to 55 %   51.0 %    52.1 %    50.5 %
+clk_out beyond its rails    over the supply sweep     at most 0.1 V  19 mV     48 mV     13 mV
+==========================  ========================  =============  ========  ========  ========
+
 5. Clock output
 ===============
 
 The trim range at each corner is given in the following table, from the
-whole clock on transistors at fixed codes in the model bench (CI run of
+whole clock on transistors at fixed codes in the model bench (run of
 section 10). Each code step is about 1.4 % to 1.7 %.
 
 =============  ==========  ==========  =============================
 corner         f(0)        f(31)       f(18), reset code before lock
 =============  ==========  ==========  =============================
-tt             12.12 MHz   19.67 MHz   16.09 MHz
-ss_cold        10.26 MHz   16.75 MHz   13.68 MHz
-ff_hot         15.27 MHz   23.69 MHz   19.76 MHz
+tt             12.10 MHz   19.54 MHz   16.02 MHz
+ss_cold        10.35 MHz   16.83 MHz   13.80 MHz
+ff_hot         15.15 MHz   23.42 MHz   19.56 MHz
 =============  ==========  ==========  =============================
 
-clk_out is not a 50 % clock. A node of the ring rises fast through the
-strong PMOS and falls slowly through the current source, and the squarer
-and level shifter keep that asymmetry. The share of the period for which
-clk_out is high is given in the following table, from the same model bench
-runs.
+clk_out is a square clock. The edge cell takes its rising edge from n1
+rising and its falling edge from a replica stage that trips half a period
+later, both sharp edges of the ring, and stays within a few tens of
+millivolts of its rails through the standard-cell buffer. Its high share at
+the code that calibration picks, over the codes of the model bench and the
+supply sweep, is given in the following table.
 
-=============  ===============  =====================  ====================================
-corner         at code 18       over the codes run     low phase at 16.0 MHz
-=============  ===============  =====================  ====================================
-tt             72.3 %           70.9 % to 73.5 %       17.3 ns (code 17, 72.3 % high)
-ss_cold        66.1 %           65.5 % to 67.0 %       21.5 ns (code 28, 65.6 % high)
-ff_hot         79.6 %           77.4 % to 82.4 %       11.4 ns (code 3, 81.8 % high)
-=============  ===============  =====================  ====================================
+=============  =====================  =====================  ==========================
+corner         calibrated code,       over the model         over the supply sweep
+               3.0 V, -40 C / 85 C    bench's 11 codes       (2.4 V to 3.6 V)
+=============  =====================  =====================  ==========================
+tt             50.1 % / 51.0 %        49.9 % to 51.5 %       50.0 % to 52.5 %
+ss_cold        51.2 % / 52.1 %        51.0 % to 53.0 %       50.6 % to 53.5 %
+ff_hot         49.7 % / 50.5 %        50.5 % to 51.4 %       49.7 % to 51.2 %
+=============  =====================  =====================  ==========================
 
-The low phase is taken at the code that calibration picks at each corner,
-with the high share interpolated between the codes run. The first circuit
-gave 63 % at tt, code 18, and the revised stage gives 72 %; the change was
-not traced to one device. The calibration logic uses only the rising edge
-of clk_osc. A design that clocks on both edges of clk_out
-must time its half-cycle paths against the low phase, which is about
-11.4 ns at ff_hot.
+The calibration logic uses only the rising edge of clk_osc; a design that
+clocks on both edges of clk_out may take the low phase as half the period
+within the spread of this table.
 
 The frequency against code, the frequency against supply at the calibrated
 code and the frequency against temperature are plotted in
@@ -222,9 +241,10 @@ rises. The search then proceeds as follows:
    0 or 31, because the ring could then be outside 16.0 MHz.
 
 One bit takes about 146 reference cycles, so a search takes about 23 us
-after the warm-up. The lock time from en is 24.8 us to 26.0 us over the
-three corners (section 4). The calibration of the tt run is shown in the
-following plot (the code during the search, and locked).
+after the warm-up. The lock time from en is 25.6 us to 27.1 us over the
+three corners (section 4). The calibration of a tt run is shown in the
+following plot (the code during the search, and locked); it was drawn on the
+state of commit 95ac40b, before the clock path of this release.
 
 .. image:: plot_calibration.png
 
@@ -247,57 +267,67 @@ be gated off once locked or err is set; a later cal_start with the
 reference still off ends with err. The calibrated error over the supply,
 temperature and process grid, from the model with the search's own count
 rule at 16 window phases, is at most 1.49 % (``doc/model_records.rst``,
-generated by ``make model-records``).
+generated by ``make model-records`` from the fit of commit 475362b, before
+the clock path of this release; it was not run again for it).
 
 7. Power-down and start-up
 ==========================
 
 With en low every node of the chain and ring is held, no branch carries
 current, and the ring rests in one state, so that it restarts the same way
-every time. code keeps its value while en is low. The power-down and
-start-up figures are given in the following table, from the whole clock on
-transistors in the same CI run.
+every time. code keeps its value while en is low. The enable cell stops the
+clock only inside a window just after clk_out falls, so the last high and
+low phases are whole and clk_out rests low. The power-down and start-up
+figures are given in the following table, from the whole clock on
+transistors in the same run.
 
 =========================  ========================  =============  ========  ========  ========
 parameter                  condition                 limit          tt        ss_cold   ff_hot
 =========================  ========================  =============  ========  ========  ========
-clk_out edges after en     rising edges              at most 5      3         4         4
-vdd current, en low        3 us to 8 us after en     at most 1 uA   0.4 nA    0.3 nA    5.9 nA
+clk_out edges after en     rising edges              at most 5      0         0         0
+vdd current, en low        2 us to 4.9 us after en   at most 1 uA   0.7 nA    0.6 nA    2.9 nA
                            falls
-restart                    en rising to bias and     at most 5 us   2.96 us   3.36 us   2.67 us
+restart                    en rising to bias and     at most 5 us   1.78 us   2.24 us   1.45 us
                            ring settled
-start-up                   1 us supply ramp          at most 5 us   3.78 us   4.30 us   3.22 us
-bias resistor voltage      end of start-up           at least       59.4 mV   47.0 mV   70.7 mV
+start-up                   1 us supply ramp          at most 5 us   2.72 us   3.25 us   2.38 us
+bias resistor voltage      end of start-up           at least       58.9 mV   47.0 mV   69.8 mV
                                                      40 mV
+clk_out before the ring    1 us supply ramp          at most 0.1 V  2.51 uV   2.34 uV   7.53 uV
+runs
+clk_out while disabled     en falling at five        at most 0.1 V  0.07 uV   0.00 uV   4.63 uV
+                           phases
 =========================  ========================  =============  ========  ========  ========
 
-The start-up bench judges the bias branch current, not only the ring, so a
-bias that stays at zero current fails it; the planted fault that gates the
-start-up injection with enb is caught there.
+The power-down bench holds en high from 1 us to 4.5 us, low to 9.5 us and
+high again to 14 us, with the code held. The start-up bench judges the bias
+branch current, not only the ring, so a bias that stays at zero current
+fails it; the planted fault that gates the start-up injection with enb is
+caught there.
 
 8. Layout
 =========
 
-The ring with its squarer, the trim DAC and the mirror are drawn by Magic
-Tcl scripts (``layout/``). Each is signed off in its own configuration with
+The ring, the edges cell, the trim DAC and the mirror are drawn by Magic
+Tcl scripts (``layout/``). Each is signed off in its configuration with
 zero DRC errors in the kit's deck, an LVS match and its block row on the
-extracted netlist. The areas are reported only and are given in the
-following table.
+extracted netlist. The sizes are the bounding boxes that the layout scripts
+print; the areas are reported only and are given in the following table.
 
 =====================  =====================  ================
 cell                   size                   area
 =====================  =====================  ================
-aldtick_ring           177.8 um x 26.4 um     4694 um^2
-aldtick_squarer        11.8 um x 12.2 um      144 um^2
-aldtick_trim_dac       32.9 um x 128.5 um     4228 um^2
-aldtick_mirror         48.4 um x 149.5 um     7236 um^2
+aldtick_ring           177.8 um x 26.4 um     4686 um^2
+aldtick_edges          35.9 um x 19.7 um      706 um^2
+aldtick_trim_dac       32.9 um x 128.5 um     4234 um^2
+aldtick_mirror         48.4 um x 149.5 um     7233 um^2
 aldtick_cal (routed)   177.0 um x 177.0 um    31343 um^2 (die)
 =====================  =====================  ================
 
-The bias and the level shifter are not drawn, and no top level is drawn;
-their wires are estimated in ``spice/aldtick.spice``.
+The bias, the enable cell and the level shifter are not drawn, and no top
+level is drawn; their wires are estimated in ``spice/aldtick.spice``.
 
 .. image:: layout_aldtick_ring.png
+.. image:: layout_aldtick_edges.png
 .. image:: layout_aldtick_trim_dac.png
 .. image:: layout_aldtick_mirror.png
 
@@ -311,17 +341,37 @@ their wires are estimated in ``spice/aldtick.spice``.
   err; longer pauses end with err.
 * The sequencer runs on clk_osc. After err it retries with a new cal_start
   edge; it cannot rely on dropping en, which stops its own clock.
-* Before the first lock the clock runs at the reset code 18, at about
-  13.7 MHz to 19.8 MHz over the corners. Sequencer timeouts that run before
-  the lock must allow for that range.
+* At power-up and at each enable, clk_out stays low (within 7.5 uV of
+  vss) until the bias is up and the ring runs, then starts with whole
+  periods: no period is shorter than 0.983 of the settled period of
+  the code applied (section 4). The ring swings fully 2.38 us to 3.25 us
+  after the start of a 1 us supply ramp (start-up row), and the bias and
+  ring are settled 1.45 us to 2.24 us after en rises again (restart row).
+* Before the first lock the clock runs at the reset code 18, at 13.8 MHz
+  to 19.6 MHz over the corners. During the search each trial code holds
+  for about 146 reference cycles (4.6 us), and the trial codes move clk_out
+  by up
+  to about 20 % from 16.0 MHz, within the code range of section 5. There is
+  no ready output: locked says when the code is final. Sequencer timeouts
+  that run before the lock must allow for that range.
+* At disable, the enable cell stops the clock just after clk_out falls:
+  the last high and low phases are whole (at least 0.993 of their normal
+  length at every corner and phase of en), and clk_out rests low. No
+  rising edge of clk_out followed en's fall in the power-down bench at any
+  corner (section 7).
+* During a supply step of 0.9 V in 1 us (3.3 V to 2.4 V and back) every
+  period stays within 2.22 % of the settled period at the same supply
+  (section 4). A faster step moves the ring's own trip point while the
+  nodes slew: a fall of 0.9 V in 100 ns moved single periods by about 9 %
+  at tt in a design run (design notes, section 25).
 * In the SoC's timing, clk_osc is a clock of at most 50 MHz (20 ns), which
-  covers the start-up overshoot at code 31. The count hand-back from the
-  clk_osc to the clk_ref domain is a max-delay path of one reference
-  period without a hold check (``flow/constraint.sdc``).
-* The code and enable inputs of the analog top are 1.2 V levels; the bias
-  makes its own vdd-level enables.
-* clk_out is high for 66 % to 82 % of the period, depending on the corner
-  and code (section 5).
+  covers f(31) at ff_hot with margin. The count hand-back from the clk_osc
+  to the clk_ref domain is a max-delay path of one reference period without
+  a hold check (``flow/constraint.sdc``).
+* The code and enable inputs of the analog top are 1.2 V levels; the enable
+  cell makes the vdd-level enables.
+* clk_out is high for 49.7 % to 52.1 % of the period over the corners and
+  temperature ends at the calibrated code (section 5).
 
 10. Sign-off and runs
 =====================
@@ -329,20 +379,28 @@ their wires are estimated in ``spice/aldtick.spice``.
 Aldtick is signed off by the command ``signoff``: ``signoff run`` on
 ``signoff/aldtick.toml`` (the clock, kind models) and on one configuration
 per drawn block. Only a run whose last line is ``SIGNOFF PASS`` is signed
-off. The figures of this datasheet come from ``.ci/run`` on a clean clone of
-commit 96aee5e (README, section 4.1), unless a table names another run. The
-plots are made by ``make plots`` (``doc/plots.py``) from the bench folders of
-that run and from the model; they are generated files.
+off. The figures of this datasheet come from ``signoff run
+signoff/aldtick.toml`` in the clean-clone CI run of commit 74f053e
+(README, section 4.1), unless a table names another run. The plots are made by ``make plots``
+(``doc/plots.py``) from the bench folders of a signoff run of the clock and
+from the model; they are generated files, and were last drawn on the state
+of commit 95ac40b, before the clock path of this release.
 
 11. Open items
 ==============
 
-* The stretch goals are missed. The supply deviation reaches 2.86 % and
-  2.97 % at ff_hot (goal 2.5 %), and the jitter estimate is 34.4 ps to
-  39.9 ps (goal 30 ps). Both gate nothing.
+* The jitter stretch goal is missed: the estimate is 32.7 ps to 38.0 ps
+  (goal 30 ps). It gates nothing.
+* The model records, the model's parameters (which also give the logic
+  bench its ring table) and the plots are from the fit and runs before the
+  clock path of this release (commits 475362b and 95ac40b).
+* The 0.25 ns step leaves about 0.1 % of numerical error in a fixed-code
+  frequency, and 0.13 points in the supply step's worst period and 0.30 %
+  in the shortest pulse after a disable at tt (design notes, section 24);
+  the project's bound for both is 0.1 %.
 * A reference pause shorter than about 1 us inside a count window is not
   detected (design review, L1).
 * The trim DAC and the mirror are schematic in the clock's runs; their
   extracted ratios are signed off in their own configurations.
-* The bias and the level shifter are not drawn, and there is no drawn top
-  level.
+* The bias, the enable cell and the level shifter are not drawn, and there
+  is no drawn top level.

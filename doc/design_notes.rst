@@ -923,17 +923,17 @@ Design runs of the bias on a stand-in of the enable cell (0.25 ns, a 1 us
 supply ramp with en high, code 18) gave the first full swing of the ring
 and the settled period (within 2 %) at the times in the following table.
 
-=========================  ==========  =========  ==============  =========
-point                      full swing  settled    shortest period vres at
-                                                  / settled       the end
-=========================  ==========  =========  ==============  =========
-tt                         2.48 us     2.62 us    0.990           58.7 mV
-ss_cold                    2.87 us     3.12 us    0.996           46.8 mV
-ff_hot                     2.23 us     2.34 us    0.992           69.5 mV
-ss, 85 C, 2.4 V, wcs       3.09 us     3.42 us    0.996           68.4 mV
-ff, -40 C, 3.0 V, bcs      2.15 us     2.26 us    0.993           48.0 mV
-tt, 27 C, 2.4 V, wcs       2.85 us     3.09 us    0.995           58.1 mV
-=========================  ==========  =========  ==============  =========
+=========================  ==========  =========  ================  =========
+point                      full swing  settled    shortest period   vres at
+                                                  / settled         the end
+=========================  ==========  =========  ================  =========
+tt                         2.48 us     2.62 us    0.990             58.7 mV
+ss_cold                    2.87 us     3.12 us    0.996             46.8 mV
+ff_hot                     2.23 us     2.34 us    0.992             69.5 mV
+ss, 85 C, 2.4 V, wcs       3.09 us     3.42 us    0.996             68.4 mV
+ff, -40 C, 3.0 V, bcs      2.15 us     2.26 us    0.993             48.0 mV
+tt, 27 C, 2.4 V, wcs       2.85 us     3.09 us    0.995             58.1 mV
+=========================  ==========  =========  ================  =========
 
 27. Clock output path
 =====================
