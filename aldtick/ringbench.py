@@ -154,6 +154,20 @@ def deck(point, header, netlist, vdd_logic, data, length=STOP):
     return "\n".join(lines) + "\n"
 
 
+def run_deck(folder, name, text, timeout=1800):
+    """Write NAME.sp in folder, run it in ngspice and keep its log as NAME.log;
+    a non-zero exit, an error line or a step that collapsed raises."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    if done.returncode != 0 or failed:
+        raise WaveformError(f"ngspice failed on {path.name}: {failed[:1] or done.returncode}")
+
+
 def simulate(point, name, guess_mhz=None):
     """Run one point; any ngspice error or missing waveform raises.
 
@@ -163,16 +177,9 @@ def simulate(point, name, guess_mhz=None):
     folder = conditions["folder"]
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
+    run_deck(folder, name, deck(point, conditions["header"], conditions["netlist"], conditions["vdd_logic"], data,
+                                run_length(guess_mhz)))
     path = folder / f"{name}.sp"
-    path.write_text(deck(point, conditions["header"], conditions["netlist"], conditions["vdd_logic"], data,
-                         run_length(guess_mhz)))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise WaveformError(f"ngspice failed on {path.name}: {failed[:1] or done.returncode}")
-
     waves = read_wrdata(data, PROBES)
     time, node = waves["time"], waves["n1"]
     settled = crossings(time, node, point.vdd / 2)

@@ -6,7 +6,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from aldtick import model, noise
-from aldtick.ringbench import STEP, STOP, Point, environment, reset_code, run, simulate
+from aldtick.ringbench import STEP, STOP, Point, environment, reset_code, run, run_deck, simulate
 from aldtick.search import successive_approximation
 from aldtick.waveform import WaveformError, frequency, read_wrdata
 
@@ -38,19 +37,6 @@ if set(HELD_OUT) & set(FIT_CODES):
 
 SKIP = 2
 CYCLES = 10
-
-
-def ngspice(folder, name, text):
-    """Run one deck; any ngspice error raises."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=1800)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    failed = [line for line in log.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise WaveformError(f"ngspice failed on {path.name}: {failed[:1] or done.returncode}")
 
 
 def code_sources(vdd_logic):
@@ -109,7 +95,7 @@ def chain_currents(conditions, vdd):
                   f"dc vsupply {vdd:g} {vdd:g} 0.1",
                   f"wrdata every{code}.data i(vmeter)"]
     lines += [".endc", ".end"]
-    ngspice(folder, "chain", "\n".join(lines) + "\n")
+    run_deck(folder, "chain", "\n".join(lines) + "\n")
 
     codes, vdds, currents = [], [], []
     for code in FIT_CODES:
@@ -167,7 +153,7 @@ def ring_periods(conditions, bias_currents):
             lines += [f"alterparam supply={vdd:g}", f"alterparam bias={current:.6g}", "reset",
                       f"tran {STEP:g} {STOP:g}", f"wrdata ring{index}.data n1"]
     lines += [".endc", ".end"]
-    ngspice(folder, "ring", "\n".join(lines) + "\n")
+    run_deck(folder, "ring", "\n".join(lines) + "\n")
 
     currents, vdds, periods = [], [], []
     for index, (vdd, current) in enumerate(runs):

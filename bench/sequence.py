@@ -5,7 +5,6 @@
 # =============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aldtick.ringbench import STEP, clock_lines, environment, reset_code, run, running_levels
+from aldtick.ringbench import STEP, clock_lines, environment, reset_code, run, run_deck, running_levels
 from aldtick.timing import pulses
 from aldtick.waveform import WaveformError, crossings, read_wrdata
 
@@ -39,14 +38,7 @@ def simulate_run(name, text):
     folder = environment()["folder"]
     data = folder / f"{name}.data"
     data.unlink(missing_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(text.replace("DATA", str(data)))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise WaveformError(f"ngspice failed on {path.name}: {failed[:1] or done.returncode}")
+    run_deck(folder, name, text.replace("DATA", str(data)), timeout=3600)
     waves = read_wrdata(data, ("clk_out",))
     return waves["time"], waves["clk_out"]
 

@@ -5,15 +5,14 @@
 # =============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aldtick.ringbench import STEP, at_code, clock_lines, environment, run, running_levels, trim
+from aldtick.ringbench import STEP, at_code, clock_lines, environment, run, run_deck, running_levels, trim
 from aldtick.timing import mean_over, periods, settled_period, worst_relative
-from aldtick.waveform import WaveformError, read_wrdata
+from aldtick.waveform import read_wrdata
 
 HIGH = 3.3
 LOW = 2.4
@@ -56,14 +55,7 @@ def simulate_step(code, temp):
     folder = conditions["folder"]
     data = folder / "step.data"
     data.unlink(missing_ok=True)
-    path = folder / "step.sp"
-    path.write_text(deck(code, temp, conditions, data))
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=3600)
-    (folder / "step.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        raise WaveformError(f"ngspice failed on {path.name}: {failed[:1] or done.returncode}")
+    run_deck(folder, "step", deck(code, temp, conditions, data), timeout=3600)
     return read_wrdata(data, ("clk_out", "vdd")), conditions["vdd_logic"]
 
 
