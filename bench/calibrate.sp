@@ -50,7 +50,7 @@ cl_ref    clk_ref 0 5f
 * The logic's output delay is longer than the largest time step (0.25 ns), so
 * an output always lands inside the step that made it: with 100 ps, d_cosim
 * cut such a step short, a retry that failed to converge fell behind the
-* logic's time, and Icarus stopped with "time reversal".
+* logic's time, and Icarus reported a "time reversal" error, which voids the run.
 .model cal_logic d_cosim simulation="ivlng" delay=300p sim_args=["$ROOT/build/rtl/aldtick_cal.vvp"]
 
 ain   [clk_ref rst_n en en clk_osc] [ref_d rst_d en_d start_d osc_d] to_logic
