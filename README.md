@@ -233,6 +233,11 @@ signoff/aldtick.toml` ended with `SIGNOFF PASS`: its 36 spec items passed, the
 stretch row jitter_stretch is printed as missed, and the three planted
 faults of the clock are caught.
 
+A second clean-clone run, of commit 7903c52 (the deck runner shared by the
+benches, no change of figures), exited 0 with `SIGNOFF PASS` on all four
+configurations and every spec figure equal to the run above, in 53.9 minutes
+of wall time and 295 CPU minutes.
+
 ### 4.2 Open figures
 
 * CPU budget. The whole run takes 292 CPU minutes, over the 180-minute
