@@ -284,7 +284,8 @@ transistors in the same run.
 =========================  ========================  =============  ========  ========  ========
 parameter                  condition                 limit          tt        ss_cold   ff_hot
 =========================  ========================  =============  ========  ========  ========
-clk_out edges after en     rising edges              at most 5      0         0         0
+clk_out edges after en     rising edges, en falling  at most 5      0         0         0
+                           once at 4.5 us
 vdd current, en low        2 us to 4.9 us after en   at most 1 uA   0.7 nA    0.6 nA    2.9 nA
                            falls
 restart                    en rising to bias and     at most 5 us   1.78 us   2.24 us   1.45 us
@@ -299,10 +300,11 @@ clk_out while disabled     en falling at five        at most 0.1 V  0.07 uV   0.
 =========================  ========================  =============  ========  ========  ========
 
 The power-down bench holds en high from 1 us to 4.5 us, low to 9.5 us and
-high again to 14 us, with the code held. The start-up bench judges the bias
-branch current, not only the ring, so a bias that stays at zero current
-fails it; the planted fault that gates the start-up injection with enb is
-caught there.
+high again to 14 us, with the code held. At other times of en one rising
+edge of clk_out can follow en's fall (section 9). The start-up bench judges
+the bias branch current, not only the ring, so a bias that stays at zero
+current fails it; the planted fault that gates the start-up injection with
+enb is caught there.
 
 8. Layout
 =========
@@ -356,9 +358,10 @@ level is drawn; their wires are estimated in ``spice/aldtick.spice``.
   that run before the lock must allow for that range.
 * At disable, the enable cell stops the clock just after clk_out falls:
   the last high and low phases are whole (at least 0.993 of their normal
-  length at every corner and phase of en), and clk_out rests low. No
-  rising edge of clk_out followed en's fall in the power-down bench at any
-  corner (section 7).
+  length at every corner and phase of en), and clk_out rests low. When en
+  falls after the stop window and before the next rising edge, that
+  period still runs whole, so one rising edge of clk_out can follow en's
+  fall.
 * During a supply step of 0.9 V in 1 us (3.3 V to 2.4 V and back) every
   period stays within 2.22 % of the settled period at the same supply
   (section 4). A faster step moves the ring's own trip point while the

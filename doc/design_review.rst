@@ -532,6 +532,13 @@ following faults were found. None of them shows in a static row.
      - The deck prints the largest magnitude only when all three steps
        rise; otherwise the row fails as not measured.
      - ``tests/test_carry.py``: present
+   * - T9
+     - The datasheet gave no clk_out edge after en falls; en falling between
+       the stop window and the next rising edge lets one more whole period
+       run.
+     - low
+     - Stated in the datasheet (section 9).
+     - none: ``powerdown_stop`` drops en once only
 
 The plan of these fixes (architecture, section 9) was given with the
 specification to one reviewer who had no part in it. It worked by short

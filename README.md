@@ -109,7 +109,7 @@ architecture section 9.
 | supply_trim_reach_slow | f(31) at 3.0 V, -40 C and 85 C | at least 16.25 MHz | 19.57 / 19.70 MHz | 16.84 / 17.03 MHz | 23.11 / 23.13 MHz |
 | supply_trim_reach_fast | f(1) at 3.0 V, -40 C and 85 C | at most 16.0 MHz | 12.21 / 12.56 MHz | 10.46 / 10.75 MHz | 14.54 / 15.00 MHz |
 | supply_trim_not_railed | supply bench's search ends inside the range | 0 | 0 | 0 | 0 |
-| powerdown_stop | clk_out rising edges after en falls | at most 5 | 0 | 0 | 0 |
+| powerdown_stop | clk_out rising edges after en falls once at 4.5 us | at most 5 | 0 | 0 | 0 |
 | powerdown_idle_current | mean vdd current with en low | at most 1 uA | 0.7 nA | 0.6 nA | 2.9 nA |
 | powerdown_restart | en rising to bias and ring settled | at most 5 us | 1.78 us | 2.24 us | 1.45 us |
 | supply_step | worst clk_out period against the settled period at its own vdd, 3.3 V to 2.4 V and back in 1 us ramps, calibrated code | at most 5 % (aim 2.5 %) | 2.00 % | 2.22 % | 2.22 % |
